@@ -1,0 +1,48 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+CTRL_SPICE := build/ctrl/karso_ctrl.spice
+STIMULUS := benches/stim/rw_pattern.spice benches/stim/hold_pattern.spice benches/stim/hold_pattern_gated_first.spice
+
+.PHONY: all build ctrl sizing stimulus run test signoff clean
+
+all: build
+
+build: ctrl sizing
+
+ctrl: $(CTRL_SPICE)
+
+$(CTRL_SPICE): rtl/karso_ctrl.sv rtl/synth.tcl scripts/ctrl_spice.py
+	mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
+	$(PYTHON) scripts/ctrl_spice.py build/ctrl/karso_ctrl.json $@
+
+sizing: build/sizing/footer.json
+
+build/sizing/footer.json: sizing/*.py
+	mkdir -p build/sizing
+	$(PYTHON) sizing/kit_devices.py build/sizing/devices.json
+	$(PYTHON) sizing/footer.py build/sizing/devices.json --out $@
+
+# committed stimulus, typed out again only when its generator changes
+stimulus: $(STIMULUS)
+
+benches/stim/%.spice: benches/pattern.py
+	$(PYTHON) benches/pattern.py stimulus $* $@
+
+# main job: the pattern test at the typical corner
+run: build
+	$(SIGNOFF) sim signoff/karso.toml rw_pattern --corner tt
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+
+signoff: build
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build

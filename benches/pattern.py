@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+"""Access sequences of the whole-macro testbenches: their pin stimulus and the check of what was read."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PERIOD_NS = 5.0
+SLOT_NS = 4 * PERIOD_NS
+EDGE_NS = 0.1
+FIRST_EDGE_NS = 10.0
+RESET_RELEASE_NS = 6.0
+WORDS = 32
+BITS = 8
+
+
+@dataclass
+class Slot:
+    kind: str  # write, read, idle or sleep
+    address: int = 0
+    data: int = 0  # written word, or the word a read expects
+    clock_stop_ns: float = 0.0  # clock held high this long after rising edge 3
+
+
+@dataclass
+class Sequence:
+    name: str
+    slots: list = field(default_factory=list)
+    inverted_data: bool = False  # data bits follow the deck's inverse parameter
+
+    def edge0_ns(self, index):
+        start = FIRST_EDGE_NS
+        for slot in self.slots[:index]:
+            start += SLOT_NS + slot.clock_stop_ns
+        return start
+
+    def end_ns(self):
+        return self.edge0_ns(len(self.slots)) + PERIOD_NS
+
+
+def row_of(address):
+    return address >> 1
+
+
+def checkerboard(address):
+    """Word of a physical checkerboard: bit b sits in column 2b + A0 of row A[4:1], so a word is all 0 or all 1."""
+    return 0xFF if (row_of(address) + (address & 1)) & 1 else 0x00
+
+
+def distinct_word(address):
+    """32 distinct words, each bit of each word used both ways across the set."""
+    return (address * 0x4D + 0x1B) & 0xFF
+
+
+def interleaved_order():
+    """Word order that moves to another row and half on every step."""
+    return [(13 * step + 5) % WORDS for step in range(WORDS)]
+
+
+def rw_pattern():
+    order = interleaved_order()
+    slots = [Slot("write", order[0], distinct_word(order[0]))]
+    for previous, address in zip(order, order[1:]):
+        slots.append(Slot("write", address, distinct_word(address)))
+        slots.append(Slot("read", previous, distinct_word(previous)))
+    slots.append(Slot("read", order[-1], distinct_word(order[-1])))
+    return Sequence("rw_pattern", slots)
+
+
+def hold_pattern(gated_first=False, hold_ns=1000.0):
+    slots = [Slot("write", address, checkerboard(address)) for address in range(WORDS)]
+
+    # sleep is sampled at falling edge 3 of the last awake slot, then the clock stops high in the sleeping slot
+    slots.append(Slot("sleep"))
+    slots.append(Slot("sleep", clock_stop_ns=hold_ns))
+
+    first = range(WORDS // 2, WORDS) if gated_first else range(WORDS // 2)
+    rest = range(WORDS // 2) if gated_first else range(WORDS // 2, WORDS)
+    slots += [Slot("read", address, checkerboard(address)) for address in [*first, *rest]]
+    return Sequence("hold_pattern_gated_first" if gated_first else "hold_pattern", slots, inverted_data=True)
+
+
+SEQUENCES = {"rw_pattern": rw_pattern, "hold_pattern": hold_pattern,
+             "hold_pattern_gated_first": lambda: hold_pattern(gated_first=True)}
+
+
+class Waveform:
+    """Piecewise-linear logic level with 10-90 edges of EDGE_NS."""
+
+    def __init__(self, level=0):
+        self.points = [(0.0, level)]
+
+    def set(self, time_ns, level):
+        if level != self.points[-1][1]:
+            if time_ns <= self.points[-1][0]:
+                raise ValueError(f"edge at {time_ns} ns is not after the last one at {self.points[-1][0]} ns")
+            self.points += [(time_ns, self.points[-1][1]), (time_ns + EDGE_NS, level)]
+
+    def pwl(self, level_text):
+        return " ".join(f"{time:.7g}n {{{level_text(level)}}}" for time, level in self.points)
+
+
+def stimulus(sequence):
+    """ngspice sources for every pin, to be buffered by kit cells in the deck."""
+    clock = Waveform()
+    reset = Waveform()
+    reset.set(RESET_RELEASE_NS, 1)
+    pins = {name: Waveform() for name in ["CE", "WE", "SLEEP", *[f"A{bit}" for bit in range(5)]]}
+    data = [Waveform() for _ in range(BITS)]
+
+    for index, slot in enumerate(sequence.slots):
+        edge0 = sequence.edge0_ns(index)
+        for edge in range(4):
+            clock.set(edge0 + edge * PERIOD_NS, 1)
+            stop = slot.clock_stop_ns if edge == 3 else 0.0
+            clock.set(edge0 + edge * PERIOD_NS + PERIOD_NS / 2 + stop, 0)
+
+        # inputs move at the falling edge 2 of the slot before, so they meet setup and the old slot's hold
+        change = edge0 - 1.5 * PERIOD_NS
+        access = slot.kind in ("write", "read")
+        pins["CE"].set(change, int(access))
+        pins["WE"].set(change, int(slot.kind == "write"))
+        for bit in range(5):
+            pins[f"A{bit}"].set(change, (slot.address >> bit) & 1)
+        # D carries the complement of the expected word during reads, so a stray load is seen
+        word = slot.data if slot.kind == "write" else ~slot.data & 0xFF
+        for bit in range(BITS):
+            data[bit].set(change, (word >> bit) & 1)
+
+        # sleep requested from the slot before the first sleeping one, released during the stop
+        if slot.kind == "sleep":
+            pins["SLEEP"].set(edge0 - 1.5 * PERIOD_NS, 1)
+            if slot.clock_stop_ns:
+                pins["SLEEP"].set(edge0 + 3 * PERIOD_NS + slot.clock_stop_ns / 2, 0)
+
+    level = "vdd*{}".format
+    flip = (lambda value: f"vdd*abs({value}-inverse)") if sequence.inverted_data else level
+    lines = [f"* generated by benches/pattern.py stimulus {sequence.name}",
+             f".tran 1n {sequence.end_ns():.7g}n",
+             f"VSRC_CLK SRC_CLK 0 PWL({clock.pwl(level)})",
+             f"VSRC_RST_N SRC_RST_N 0 PWL({reset.pwl(level)})"]
+    lines += [f"VSRC_{name} SRC_{name} 0 PWL({wave.pwl(level)})" for name, wave in pins.items()]
+    lines += [f"VSRC_D{bit} SRC_D{bit} 0 PWL({wave.pwl(flip)})" for bit, wave in enumerate(data)]
+    return "\n".join(lines) + "\n"
+
+
+def read_samples(path):
+    """Columns of a wrdata file: a time column before every vector, as ngspice writes them."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a row of numbers") from None
+        if rows and len(values) != len(rows[0]):
+            raise ValueError(f"{path}:{number}: {len(values)} columns, not {len(rows[0])}")
+        rows.append(values)
+    if len(rows) < 2 or len(rows[0]) % 2:
+        raise ValueError(f"{path}: no time and value columns")
+    times = [row[0] * 1e9 for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"{path}: time does not increase")
+    return times, [[row[column] for row in rows] for column in range(1, len(rows[0]), 2)]
+
+
+def value_at(times, values, time_ns):
+    if not times[0] <= time_ns <= times[-1]:
+        raise ValueError(f"sample at {time_ns} ns lies outside the run ({times[0]:.4g} to {times[-1]:.4g} ns)")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (middle, high) if times[middle] <= time_ns else (low, middle)
+    share = (time_ns - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def check(sequence, times, columns, vdd, inverse=0):
+    """Words read back exactly, and the highest wordline of an unselected row during any access slot.
+
+    The columns are Q0 to Q7 then WL0 to WL15. Q is sampled 1 ns before the next slot's edge 0."""
+    if len(columns) != BITS + 16:
+        raise ValueError(f"expected {BITS + 16} vectors (Q0-Q7, WL0-WL15), got {len(columns)}")
+    if not vdd > 0:
+        raise ValueError("vdd must be positive")
+    flip = 0xFF if inverse else 0
+    good, peak = 0, -math.inf
+    for index, slot in enumerate(sequence.slots):
+        edge0 = sequence.edge0_ns(index)
+        if slot.kind == "read":
+            sample = edge0 + SLOT_NS - 1.0
+            word = sum((value_at(times, columns[bit], sample) > vdd / 2) << bit for bit in range(BITS))
+            good += word == slot.data ^ (flip if sequence.inverted_data else 0)
+        if slot.kind in ("read", "write"):
+            window = [at for at, time in enumerate(times) if edge0 <= time < edge0 + SLOT_NS]
+            for row in range(16):
+                if row != row_of(slot.address) and window:
+                    peak = max(peak, max(columns[BITS + row][at] for at in window))
+    return good, peak
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    write = commands.add_parser("stimulus", help="write the sources of a sequence")
+    write.add_argument("sequence", choices=SEQUENCES)
+    write.add_argument("output")
+    judge = commands.add_parser("check", help="count the words read back from a run's samples")
+    judge.add_argument("sequence", choices=SEQUENCES)
+    judge.add_argument("samples")
+    judge.add_argument("--vdd", type=float, required=True)
+    judge.add_argument("--inverse", type=int, choices=(0, 1), default=0)
+    args = parser.parse_args(argv)
+
+    sequence = SEQUENCES[args.sequence]()
+    if args.command == "stimulus":
+        Path(args.output).write_text(stimulus(sequence))
+        return 0
+    try:
+        times, columns = read_samples(args.samples)
+        good, peak = check(sequence, times, columns, args.vdd, args.inverse)
+    except (OSError, ValueError) as error:
+        print(f"pattern: {error}", file=sys.stderr)
+        return 1
+    print(f"words_ok = {good}")
+    print(f"unselected_wl_peak_mv = {peak * 1000:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
