@@ -4,13 +4,17 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CTRL_SPICE := build/ctrl/karso_ctrl.spice
-STIMULUS := benches/stim/rw_pattern.spice benches/stim/hold_pattern.spice benches/stim/hold_pattern_gated_first.spice
+STIMULUS := $(patsubst %,benches/stim/%.spice,rw_pattern hold_pattern hold_pattern_settled read_path write_path power)
 
-.PHONY: all build ctrl sizing stimulus run test signoff clean
+.PHONY: all setup build ctrl sizing stimulus run test signoff clean
 
 all: build
 
-build: ctrl sizing
+build: setup ctrl sizing
+
+# python packages that the scripts and tests import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
 
 ctrl: $(CTRL_SPICE)
 
@@ -21,7 +25,7 @@ $(CTRL_SPICE): rtl/karso_ctrl.sv rtl/synth.tcl scripts/ctrl_spice.py
 
 sizing: build/sizing/footer.json
 
-build/sizing/footer.json: sizing/*.py
+build/sizing/footer.json: sizing/*.py cells/bitcell.spice
 	mkdir -p build/sizing
 	$(PYTHON) sizing/kit_devices.py build/sizing/devices.json
 	$(PYTHON) sizing/footer.py build/sizing/devices.json --out $@

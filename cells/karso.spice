@@ -8,9 +8,14 @@
 .include ../build/ctrl/karso_ctrl.spice
 
 .subckt karso CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
-
 * controller, synthesised to kit cells
 XCTRL CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 PRE_B_R WLEN_R SAE_R WDEN_R SEL_R AWAKE_R AR1 AR2 AR3 AR4 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VDD VSS karso_ctrl
+
+* array, decoder and periphery
+XCORE PRE_B_R WLEN_R SAE_R WDEN_R SEL_R AWAKE_R AR1 AR2 AR3 AR4 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS karso_core
+.ends
+
+.subckt karso_core PRE_B_R WLEN_R SAE_R WDEN_R SEL_R AWAKE_R AR1 AR2 AR3 AR4 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
 
 * drivers and matched delays
 XDRV PRE_B_R WLEN_R SAE_R WDEN_R SEL_R AWAKE_R PRE_B WLEN SAE WDEN SEL SEL_B AWAKE VDD VSS control_drivers

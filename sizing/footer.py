@@ -16,9 +16,11 @@ SHARES = 16
 ACCESS_LIFT = 0.05
 GATED_CUT = 0.60
 HOLD_SNM = 0.100
-SIGMA_NFET = 0.013
-SIGMA_PFET = 0.023
 SIGMA_COUNT = 3
+
+# threshold mismatch of 13 mV at 0.84/0.15 (nfet) and 23 mV at 0.42/0.15 (pfet), scaled by gate area
+PELGROM_NFET = 0.013 * math.sqrt(0.84 * 0.15)
+PELGROM_PFET = 0.023 * math.sqrt(0.42 * 0.15)
 
 FOOTER_FIELDS = ["lengths", "threshold", "mobility_cox", "swing_factor", "dibl", "off_current"]
 
@@ -100,6 +102,10 @@ def load_corner(data, name):
     corner["pull_down"] = cell_device(section(data, f"{path}.pull_down"), f"{path}.pull_down", True)
     corner["access"] = cell_device(section(data, f"{path}.access"), f"{path}.access", True)
 
+    junction = section(data, f"{path}.junction")
+    corner["junction"] = {"floor": number(junction, f"{path}.junction.floor", 0.0, 1e-6),
+                          "sink": number(junction, f"{path}.junction.sink", 0.0, 1e-6)}
+
     clamp = section(data, f"{path}.clamp")
     voltage = numbers(clamp, f"{path}.clamp.voltage", 0.0, 3.0)
     corner["clamp"] = {"width": number(clamp, f"{path}.clamp.width", 0.1, 100),
@@ -158,7 +164,7 @@ def subthreshold(device, width, vgs, vsb, vds, corner):
             * (1 - math.exp(-vds / vt)) / (1 - math.exp(-vdd / vt)))
 
 
-def cell_hold_current(corner, vgnd):
+def cell_channel_current(corner, vgnd):
     # held cell with q low: the off pull-up on q, the off pull-down under qb, the off access on q
     vdd = corner["vdd"]
     pull_up = corner["pull_up"]
@@ -169,6 +175,17 @@ def cell_hold_current(corner, vgnd):
     down = subthreshold(pull_down, pull_down["width"], 0.0, vgnd, vdd - vgnd, corner)
     bitline = subthreshold(access, access["width"], -vgnd, vgnd, vdd - vgnd, corner)
     return up + gidl + down + bitline
+
+
+def cell_hold_current(corner, vgnd):
+    # supply current of a held cell, the measure of the cut
+    return cell_channel_current(corner, vgnd) + corner["junction"]["floor"]
+
+
+def cell_ground_current(corner, vgnd):
+    # current a held cell drives into vgnd, less its vgnd and q diffusions reverse biased to the substrate
+    sink = corner["junction"]["sink"] * (1 - math.exp(-vgnd / thermal_voltage(corner)))
+    return cell_channel_current(corner, vgnd) - sink
 
 
 def footer_device(corner, index):
@@ -216,7 +233,7 @@ def bisect(function, low, high, steps=200):
 def hold_vgnd(corner, index, width, extra=None):
     def balance(vgnd):
         sink = footer_off_current(corner, index, width, vgnd) + (extra(vgnd) if extra else 0.0)
-        return sink - GATED_CELLS * cell_hold_current(corner, vgnd)
+        return sink - GATED_CELLS * cell_ground_current(corner, vgnd)
     found = bisect(balance, 0.0, corner["vdd"])
     return corner["vdd"] if found is None else found
 
@@ -228,11 +245,18 @@ def cut_vgnd(corner):
     return math.inf if found is None else found
 
 
+def threshold_sigmas(corner):
+    pull_up, pull_down = corner["pull_up"], corner["pull_down"]
+    return (PELGROM_PFET / math.sqrt(pull_up["width"] * pull_up["length"]),
+            PELGROM_NFET / math.sqrt(pull_down["width"] * pull_down["length"]))
+
+
 def snm_bound(corner):
     snm = corner["hold_snm"]
+    sigma_pfet, sigma_nfet = threshold_sigmas(corner)
     bounds = []
     for nominal, up, down in zip(snm["nominal"], snm["pull_up_sensitivity"], snm["pull_down_sensitivity"]):
-        sigma = math.hypot(up * SIGMA_PFET, down * SIGMA_NFET)
+        sigma = math.hypot(up * sigma_pfet, down * sigma_nfet)
         bounds.append(nominal - SIGMA_COUNT * sigma)
     return bounds
 
@@ -261,8 +285,10 @@ def array_cut(corner, vgnd):
 
 
 def hold_width(corner, index, vgnd):
-    # footer width whose off current carries the gated half at this vgnd
-    return GATED_CELLS * cell_hold_current(corner, vgnd) / footer_off_current(corner, index, 1.0, vgnd)
+    # footer width whose off current carries the gated half at this vgnd, zero where the cells' own
+    # junctions already hold vgnd below it
+    carried = GATED_CELLS * cell_ground_current(corner, vgnd)
+    return max(carried, 0.0) / footer_off_current(corner, index, 1.0, vgnd)
 
 
 def worst(values, larger=True):
@@ -293,16 +319,24 @@ def size_at_length(corners, index):
             "closes": feasible and width <= lower[cut_corner]}
 
 
-def choose(options):
+def choose(corners, options):
     # smallest gate area among lengths that close the window
     closing = [option for option in options if option["closes"]]
     if closing:
-        return min(closing, key=lambda option: option["width"] * option["length"]), False
+        return min(closing, key=lambda option: option["width"] * option["length"]), False, 0.0, None
 
-    # otherwise a clamp bounds vgnd, and the footer is sized for access alone at the length
-    # whose off current leaves the most room below the cut limit
-    best = max(options, key=lambda option: option["cut_width"] / option["access_width"])
-    return dict(best, width=best["access_width"]), True
+    # otherwise the footer is sized for access alone, a clamp holds vgnd under the snm limit, and
+    # the length with the best array cut wins, worst corner first, then the next worst
+    def clamped(option):
+        option = dict(option, width=option["access_width"])
+        needed = clamp_width(corners, option)
+        clamp_corner = worst(needed)
+        rows = corner_rows(corners, option, needed[clamp_corner])
+        score = [round(cut, 3) for cut in sorted(row["array_cut"] for row in rows)]
+        return score, -option["width"] * option["length"], option, needed[clamp_corner], clamp_corner
+
+    best = max((clamped(option) for option in options), key=lambda entry: entry[:2])
+    return best[2], True, best[3], best[4]
 
 
 def clamp_current(corner, vgnd):
@@ -325,7 +359,7 @@ def clamp_width(corners, option):
     needed = {}
     for name, corner in corners.items():
         high = snm_vgnd(corner)
-        excess = (GATED_CELLS * cell_hold_current(corner, high)
+        excess = (GATED_CELLS * cell_ground_current(corner, high)
                   - footer_off_current(corner, option["index"], option["width"], high))
         needed[name] = max(excess, 0.0) / clamp_current(corner, high)
     return needed
@@ -372,22 +406,20 @@ def main(argv=None):
 
     lengths = corners[CORNERS[0]]["footer"]["lengths"]
     options = [size_at_length(corners, index) for index in range(len(lengths))]
-    chosen, clamped = choose(options)
-    clamp = 0.0
-    if clamped:
-        needed = clamp_width(corners, chosen)
-        clamp_corner = worst(needed)
-        clamp = needed[clamp_corner]
+    chosen, clamped, clamp, clamp_corner = choose(corners, options)
     rows = corner_rows(corners, chosen, clamp)
     print(table(rows))
 
     closes = all(row["in_window"] for row in rows)
     print()
-    if clamped:
+    if clamped and clamp > 0:
         geometry = corners[CORNERS[0]]["clamp"]
         print(f"no footer length closes the window alone: footer sized for access, with a diode-connected "
-              f"nfet_01v8 clamp of W = {clamp:.2f} um total at L = {geometry['length']} um ({clamp_corner}), "
+              f"nfet_01v8 clamp of W = {clamp:.3g} um total at L = {geometry['length']} um ({clamp_corner}), "
               f"hold VGND above includes the clamp")
+    elif clamped:
+        print("no footer length closes the window alone: footer sized for access, no clamp needed "
+              "for the SNM limit")
     print(f"access width {chosen['access_width']:.1f} um ({chosen['access_corner']}), "
           f"hold width {chosen['hold_width']:.1f} um ({chosen['hold_corner']}), "
           f"widest that keeps the cut {chosen['cut_width']:.1f} um ({chosen['cut_corner']})")
@@ -397,7 +429,10 @@ def main(argv=None):
         missed = ", ".join(row["corner"] for row in rows if not row["in_window"])
         print(f"window does NOT close at every corner: hold VGND outside it at {missed}")
 
-    result = {"width": round(chosen["width"], 3), "share_width": round(chosen["width"] / SHARES, 3),
+    pull_up = corners[CORNERS[0]]["pull_up"]
+    print(f"bitcell pull-up {pull_up['width']}/{pull_up['length']} um")
+    result = {"pull_up_width": pull_up["width"], "pull_up_length": pull_up["length"],
+              "width": round(chosen["width"], 3), "share_width": round(chosen["width"] / SHARES, 3),
               "length": chosen["length"], "window_closes": closes,
               "clamp_width": round(clamp, 4), "clamp_length": corners[CORNERS[0]]["clamp"]["length"],
               "access_corner": chosen["access_corner"], "hold_corner": chosen["hold_corner"],

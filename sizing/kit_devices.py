@@ -3,6 +3,7 @@ import argparse
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -28,11 +29,10 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 GMIN = 1e-18
 CHANNEL_FLOOR = 1e-16
 
-CELL_DEVICES = {
-    "pull_up": ("pfet", 0.42, 0.15),
-    "pull_down": ("nfet", 0.84, 0.15),
-    "access": ("nfet", 0.42, 0.15),
-}
+CELL_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "bitcell.spice")
+CELL_DEVICES = {"pull_up": ("XPL", "pfet"), "pull_down": ("XNL", "nfet"), "access": ("XAL", "nfet")}
+GEOMETRY_LIMITS = {"w": (0.1, 100.0), "l": (0.15, 20.0), "ad": (0.0, 1000.0), "as": (0.0, 1000.0),
+                   "pd": (0.0, 1000.0), "ps": (0.0, 1000.0)}
 
 SNM_SHIFT = 0.02
 BODY_FIT_LIMIT = 0.8
@@ -40,6 +40,73 @@ GIDL_FIT_LIMIT = 0.6
 VGND_STEP = 0.1
 SWEEP_STEP = 0.01
 TRANSFER_STEP = 0.005
+
+
+class CellError(Exception):
+    pass
+
+
+def cell_statements(text, path):
+    # comment lines dropped, continuation lines joined
+    statements = []
+    for line in text.splitlines():
+        line = re.split(r";|\s\$", line)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise CellError(f"{path}: continuation line before any statement")
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    return statements
+
+
+def read_cell(path):
+    if not os.path.isfile(path):
+        raise CellError(f"{path}: no such cell file")
+    with open(path) as handle:
+        statements = cell_statements(handle.read(), path)
+
+    names = {instance: name for name, (instance, _) in CELL_DEVICES.items()}
+    cell = {}
+    for statement in statements:
+        tokens = re.sub(r"\s*=\s*", "=", statement).split()
+        instance = tokens[0].upper()
+        if instance not in names:
+            continue
+        name = names[instance]
+        kind = CELL_DEVICES[name][1]
+        if name in cell:
+            raise CellError(f"{path}: {instance} defined twice")
+        positional = [token for token in tokens[1:] if "=" not in token]
+        model = f"sky130_fd_pr__{kind}_01v8"
+        if len(positional) != 5 or positional[-1].lower() != model:
+            raise CellError(f"{path}: {instance} is not four nodes and {model}")
+        fields = {}
+        for token in tokens[1:]:
+            if "=" in token:
+                key, _, value = token.partition("=")
+                if key.lower() in fields:
+                    raise CellError(f"{path}: {instance} gives {key}= twice")
+                fields[key.lower()] = value
+        geometry = {"kind": kind}
+        for key, (low, high) in GEOMETRY_LIMITS.items():
+            if key not in fields:
+                raise CellError(f"{path}: {instance} has no {key}=")
+            try:
+                value = float(fields[key])
+            except ValueError:
+                raise CellError(f"{path}: {instance} {key}={fields[key]} is not a number")
+            if not math.isfinite(value) or value <= 0 or not low <= value <= high:
+                raise CellError(f"{path}: {instance} {key}={fields[key]} is outside {low} to {high}")
+            geometry[key] = value
+        cell[name] = geometry
+
+    for name, (instance, _) in CELL_DEVICES.items():
+        if name not in cell:
+            raise CellError(f"{path}: no {instance} device")
+    return cell
 
 
 def library():
@@ -59,7 +126,12 @@ def device(name, kind, drain, gate, source, body, width, length):
             f"ad={area:.4f} as={area:.4f} pd={perimeter:.4f} ps={perimeter:.4f}")
 
 
-def build_deck(process, vdd, temp, folder):
+def cell_device(name, drain, gate, source, body, geometry):
+    return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{geometry['kind']}_01v8 "
+            + " ".join(f"{key}={geometry[key]:g}" for key in GEOMETRY_LIMITS))
+
+
+def build_deck(process, vdd, temp, folder, cell):
     lines = [f"* device extraction at {process} {vdd} V {temp} C",
              f".lib {library()} {process}",
              f".temp {temp}",
@@ -80,21 +152,19 @@ def build_deck(process, vdd, temp, folder):
     lines.append("VNS ns s 0")
     lines.append("EGN gn s g 0 1")
     for name in ("pull_down", "access"):
-        kind, width, length = CELL_DEVICES[name]
         lines.append(f"VC_{name} cs_{name} ns 0")
         lines.append(f"VD_{name} d cd_{name} 0")
-        lines.append(device(f"C_{name}", kind, f"cd_{name}", "gn", f"cs_{name}", "0", width, length))
+        lines.append(cell_device(f"C_{name}", f"cd_{name}", "gn", f"cs_{name}", "0", cell[name]))
 
     # cell pfet from vdd, gate on gp, drain on pd
-    kind, width, length = CELL_DEVICES["pull_up"]
     lines.append("VC_pull_up vdd cs_pull_up 0")
     lines.append("VB_pull_up vdd cb_pull_up 0")
-    lines.append(device("C_pull_up", kind, "pd", "gp", "cs_pull_up", "cb_pull_up", width, length))
+    lines.append(cell_device("C_pull_up", "pd", "gp", "cs_pull_up", "cb_pull_up", cell["pull_up"]))
 
     # read path of one cell, bitline and wordline at vdd
     lines.append("VRB rb vdd 0")
-    lines.append(device("R_access", "nfet", "rb", "vdd", "rq", "0", 0.42, 0.15))
-    lines.append(device("R_pull_down", "nfet", "rq", "vdd", "0", "0", 0.84, 0.15))
+    lines.append(cell_device("R_access", "rb", "vdd", "rq", "0", cell["access"]))
+    lines.append(cell_device("R_pull_down", "rq", "vdd", "0", "0", cell["pull_down"]))
 
     # diode-connected clamp candidate
     lines.append("VK k 0 0")
@@ -107,20 +177,21 @@ def build_deck(process, vdd, temp, folder):
     for name, (pfet_offset, nfet_offset) in offsets.items():
         lines.append(f"VOP_{name} hp_{name} in {pfet_offset}")
         lines.append(f"VON_{name} hn_{name} in {nfet_offset}")
-        lines.append(device(f"H_p_{name}", "pfet", f"o_{name}", f"hp_{name}", "vdd", "vdd", 0.42, 0.15))
-        lines.append(device(f"H_n_{name}", "nfet", f"o_{name}", f"hn_{name}", "vg", "0", 0.84, 0.15))
-        lines.append(device(f"H_a_{name}", "nfet", "vdd", "0", f"o_{name}", "0", 0.42, 0.15))
+        lines.append(cell_device(f"H_p_{name}", f"o_{name}", f"hp_{name}", "vdd", "vdd", cell["pull_up"]))
+        lines.append(cell_device(f"H_n_{name}", f"o_{name}", f"hn_{name}", "vg", "0", cell["pull_down"]))
+        lines.append(cell_device(f"H_a_{name}", "vdd", "0", f"o_{name}", "0", cell["access"]))
 
-    # whole bitcell leakage against vgnd, q low
+    # whole bitcell leakage against vgnd, q low, nfet bodies on their own ammeter
     lines.append("VLB lb 0 0")
     lines.append("VLV lv 0 0")
-    lines.append(f"VLG lg vg 0")
-    lines.append(device("L_pl", "pfet", "lq", "lqb", "lv", "lv", 0.42, 0.15))
-    lines.append(device("L_pr", "pfet", "lqb", "lq", "lv", "lv", 0.42, 0.15))
-    lines.append(device("L_nl", "nfet", "lq", "lqb", "lg", "0", 0.84, 0.15))
-    lines.append(device("L_nr", "nfet", "lqb", "lq", "lg", "0", 0.84, 0.15))
-    lines.append(device("L_al", "nfet", "lb", "0", "lq", "0", 0.42, 0.15))
-    lines.append(device("L_ar", "nfet", "lb", "0", "lqb", "0", 0.42, 0.15))
+    lines.append("VLG lg vg 0")
+    lines.append("VLS ls 0 0")
+    lines.append(cell_device("L_pl", "lq", "lqb", "lv", "lv", cell["pull_up"]))
+    lines.append(cell_device("L_pr", "lqb", "lq", "lv", "lv", cell["pull_up"]))
+    lines.append(cell_device("L_nl", "lq", "lqb", "lg", "ls", cell["pull_down"]))
+    lines.append(cell_device("L_nr", "lqb", "lq", "lg", "ls", cell["pull_down"]))
+    lines.append(cell_device("L_al", "lb", "0", "lq", "ls", cell["access"]))
+    lines.append(cell_device("L_ar", "lb", "0", "lqb", "ls", cell["access"]))
     lines.append(".nodeset v(lq)=0 v(lqb)={}".format(vdd))
 
     def out(name):
@@ -163,7 +234,7 @@ def build_deck(process, vdd, temp, folder):
         ]
     commands += [
         f"dc VGND 0 {vgnd_points[-1]:.4f} {VGND_STEP}",
-        f"wrdata {out('cell_leak.txt')} i(VLV) i(VLB) i(VLG) v(lq) v(lqb)",
+        f"wrdata {out('cell_leak.txt')} i(VLV) i(VLB) i(VLG) v(lq) v(lqb) i(VLS)",
     ]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"] + commands + [".endc", ".end"]
     return "\n".join(lines) + "\n", vgnd_points, list(offsets)
@@ -256,9 +327,9 @@ def hold_snm(folder, vgnd_points):
             "pull_up_sensitivity": pull_up, "pull_down_sensitivity": pull_down}
 
 
-def extract_corner(name, folder):
+def extract_corner(name, folder, cell):
     process, vdd, temp = CORNERS[name]
-    deck, vgnd_points, _ = build_deck(process, vdd, temp, folder)
+    deck, vgnd_points, _ = build_deck(process, vdd, temp, folder, cell)
     deck_path = os.path.join(folder, "devices.sp")
     with open(deck_path, "w") as handle:
         handle.write(deck)
@@ -297,10 +368,10 @@ def extract_corner(name, folder):
         footer["off_current"].append(float(f"{at_vdd(drain[:, 0], off, vdd) / FOOTER_WIDTH:.5g}"))
 
     # cell devices, currents per um of width
-    cell = {}
+    fits = {}
     columns = {"pull_down": 1 + len(FOOTER_LENGTHS), "access": 2 + len(FOOTER_LENGTHS)}
     for name, column in columns.items():
-        _, width, length = CELL_DEVICES[name]
+        width, length = cell[name]["w"], cell[name]["l"]
         swing = swing_factor(vgs, gate[:, column], thermal)
         drain_induced = dibl(drain[:, 0], drain[:, column], swing, thermal, vdd)
         # the raised source junction leaks to the body, so the channel current is taken at the drain
@@ -312,42 +383,64 @@ def extract_corner(name, folder):
         if name == "access" and channel[0] < CHANNEL_FLOOR:
             # the narrow access channel at cold sits under the junction leakage, so it takes
             # the body effect of the pull-down, which is the same device type
-            combined = cell["pull_down"]["body_effect"] + drain_induced
-        cell[name] = {"width": width, "length": length,
+            combined = fits["pull_down"]["body_effect"] + drain_induced
+        fits[name] = {"width": width, "length": length,
                       "off_current": float(f"{at_vdd(drain[:, 0], drain[:, column], vdd) / width:.5g}"),
                       "swing_factor": round(swing, 4), "dibl": round(drain_induced, 5),
                       "body_effect": round(combined - drain_induced, 5)}
-    _, width, length = CELL_DEVICES["pull_up"]
+    width, length = cell["pull_up"]["w"], cell["pull_up"]["l"]
     source_gate = vdd - pfet_gate[:, 0]
     order = np.argsort(source_gate)
-    swing = swing_factor(source_gate[order], pfet_gate[order, 1], thermal)
+    source_gate, gate_current = source_gate[order], np.abs(pfet_gate[order, 1])
     source_drain = vdd - pfet_drain[:, 0]
     order = np.argsort(source_drain)
-    drain_induced = dibl(source_drain[order], pfet_drain[order, 1], swing, thermal, vdd)
+    source_drain, drain_current = source_drain[order], pfet_drain[order, 1]
+    if np.min(np.abs(drain_current)) > CHANNEL_FLOOR:
+        swing = swing_factor(source_gate, gate_current, thermal)
+        drain_induced = dibl(source_drain, drain_current, swing, thermal, vdd)
+        off_current = at_vdd(source_drain, drain_current, vdd)
+    else:
+        # a long pull-up at cold sits below the solver's resolution with its gate off, so the swing is
+        # fitted over the first 100 mV of resolved gate drive and extrapolated back, without dibl
+        resolved = gate_current > 100 * CHANNEL_FLOOR
+        if not resolved.any():
+            sys.exit(f"kit_devices: pull-up current never resolved at {name}")
+        start = float(source_gate[np.argmax(resolved)])
+        slope = log_slope(source_gate, gate_current, start, start + 0.1)
+        swing = 1 / (thermal * slope)
+        drain_induced = 0.0
+        off_current = (float(np.interp(start, source_gate, gate_current)) * math.exp(-slope * start)
+                       / drain_factor(0.05, thermal))
     # gate-induced drain leakage of the off pull-up flows from its well into the low node, and at
     # cold it outweighs the channel, so it is fitted as an exponential in the low node voltage
     low_node = pfet_drain[:, 0]
     body = np.abs(pfet_drain[:, 2])
     keep = low_node <= GIDL_FIT_LIMIT + 1e-9
     gidl_slope, gidl_intercept = np.polyfit(low_node[keep], np.log(body[keep]), 1)
-    cell["pull_up"] = {"width": width, "length": length,
-                       "off_current": float(f"{at_vdd(source_drain[order], pfet_drain[order, 1], vdd) / width:.5g}"),
+    fits["pull_up"] = {"width": width, "length": length,
+                       "off_current": float(f"{off_current / width:.5g}"),
                        "swing_factor": round(swing, 4), "dibl": round(drain_induced, 5),
                        "gidl_current": float(f"{math.exp(gidl_intercept) / width:.5g}"),
                        "gidl_voltage": round(-1 / gidl_slope, 5)}
 
     # kit figures kept beside the fits, for checks of the model
     supply = -(leakage[:, 1] + leakage[:, 2])
+    substrate = leakage[:, 6]
     return {
         "process": process, "vdd": vdd, "temp": temp,
-        "footer": footer, **cell,
+        "footer": footer, **fits,
         "read_current": float(f"{read_current:.5g}"),
+        # n+ diffusions leak to the substrate: those at vdd (qb, both bitlines) add a floor that the
+        # footer can't cut, those on vgnd and q sink part of the gated current beside the footer
+        "junction": {"floor": float(f"{substrate[0]:.5g}"),
+                     "sink": float(f"{substrate[-1] - substrate[0]:.5g}")},
         "hold_snm": hold_snm(folder, vgnd_points),
         "clamp": {"width": CLAMP_WIDTH, "length": CLAMP_LENGTH,
                   "voltage": [round(float(v), 4) for v in clamp[::5, 0]],
                   "current": [float(f"{abs(i):.5g}") for i in clamp[::5, 1]]},
         "cell_leakage": {"vgnd": [round(float(v), 4) for v in leakage[:, 0]],
                          "current": [float(f"{i:.5g}") for i in supply],
+                         "substrate": [float(f"{i:.5g}") for i in substrate],
                          "q": [round(float(v), 4) for v in leakage[:, 4]]},
     }
 
@@ -357,18 +450,25 @@ def main():
     parser.add_argument("out", help="devices JSON to write")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS),
                         help="extract only this corner (repeatable)")
+    parser.add_argument("--cell", default=CELL_FILE, help="bitcell netlist giving the cell device sizes")
     args = parser.parse_args()
+
+    try:
+        cell = read_cell(args.cell)
+    except CellError as error:
+        sys.exit(f"kit_devices: {error}")
 
     corners = {}
     for name in args.corner or list(CORNERS):
         with tempfile.TemporaryDirectory(prefix="kit_devices_") as folder:
-            corners[name] = extract_corner(name, folder)
+            corners[name] = extract_corner(name, folder, cell)
         print(f"kit_devices: {name} done", file=sys.stderr)
 
     folder = os.path.dirname(os.path.abspath(args.out))
     os.makedirs(folder, exist_ok=True)
     with open(args.out, "w") as handle:
-        json.dump({"gmin": GMIN, "corners": corners}, handle, indent=1)
+        json.dump({"gmin": GMIN, "cell": {"path": os.path.relpath(os.path.abspath(args.cell)), "devices": cell},
+                   "corners": corners}, handle, indent=1)
         handle.write("\n")
 
 

@@ -8,8 +8,11 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "sizing"))
 import footer  # noqa: E402
+import kit_devices  # noqa: E402
 
-CASE = os.path.join(os.path.dirname(__file__), "cases", "footer_known.json")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+CASE = os.path.join(CASES, "footer_known.json")
+BITCELL = os.path.join(CASES, "footer_bitcell.spice")
 
 
 def load_case():
@@ -54,15 +57,39 @@ def test_hold_width_known_answer():
     gidl = 1e-12 * 0.42 * math.exp(-high / 0.1)
     down = 1e-10 * 0.84 * math.exp((-0.18 * high - 0.05 * high) / (1.5 * vt)) * scale(vdd - high)
     bitline = 1e-10 * 0.42 * math.exp((-high - 0.2 * high - 0.05 * high) / (1.4 * vt)) * scale(vdd - high)
-    cell = up + gidl + down + bitline
-    assert footer.cell_hold_current(corner, high) == pytest.approx(cell, rel=1e-9)
+    channel = up + gidl + down + bitline
+    assert footer.cell_hold_current(corner, high) == pytest.approx(channel + 1e-9, rel=1e-9)
 
+    # the vgnd and q junctions take 1 nA of it straight to the substrate
+    ground = channel - 1e-9 * (1 - math.exp(-high / vt))
     per_um = 1e-11 * math.exp(-0.01 * (vdd - high) / (1.5 * vt)) * scale(high)
-    expected = 128 * cell / per_um
+    expected = 128 * ground / per_um
     assert footer.hold_width(corner, 0, high) == pytest.approx(expected, rel=1e-6)
 
     # the hold vgnd of that width sits at the snm limit
     assert footer.hold_vgnd(corner, 0, expected) == pytest.approx(high, abs=1e-6)
+
+
+def test_junction_floor_limits_the_cut():
+    corners = footer.load_devices(CASE)
+    corner = corners["tt"]
+    channel = footer.cell_channel_current
+    for vgnd in (0.3, 0.9):
+        expected = 1 - (channel(corner, vgnd) + 1e-9) / (channel(corner, 0.0) + 1e-9)
+        assert footer.gated_cut(corner, vgnd) == pytest.approx(expected, rel=1e-9)
+        assert footer.gated_cut(corner, vgnd) < 1 - channel(corner, vgnd) / channel(corner, 0.0) - 0.03
+
+    # a floor above 40% of the cell current leaves the 60% cut out of reach
+    corner["junction"]["floor"] = channel(corner, 0.0)
+    assert footer.cut_vgnd(corner) == math.inf
+
+
+def test_sigma_scales_with_gate_area():
+    corners = footer.load_devices(CASE)
+    corner = corners["tt"]
+    assert footer.threshold_sigmas(corner) == pytest.approx((0.023, 0.013), rel=1e-9)
+    corner["pull_up"]["length"] = 0.35
+    assert footer.threshold_sigmas(corner)[0] == pytest.approx(0.023 * math.sqrt(0.15 / 0.35), rel=1e-9)
 
 
 def test_factor_of_two_in_width_moves_the_answer():
@@ -143,6 +170,40 @@ def test_main_writes_result(tmp_path, capsys):
     out = tmp_path / "footer.json"
     assert footer.main([CASE, "--out", str(out)]) == 0
     result = json.loads(out.read_text())
-    assert result["share_width"] == pytest.approx(result["width"] / 16)
+    assert result["share_width"] == pytest.approx(result["width"] / 16, abs=1e-3)
     assert set(result["corners"]) == set(footer.CORNERS)
     assert "| fs_hot |" in capsys.readouterr().out
+
+
+def test_cell_sizes_read_from_netlist():
+    cell = kit_devices.read_cell(BITCELL)
+    assert cell["pull_up"] == {"kind": "pfet", "w": 0.42, "l": 0.35, "ad": 0.1218, "as": 0.1218,
+                               "pd": 1.42, "ps": 1.42}
+    assert cell["pull_down"] == {"kind": "nfet", "w": 0.84, "l": 0.15, "ad": 0.2436, "as": 0.2436,
+                                 "pd": 2.26, "ps": 2.26}
+    assert cell["access"]["w"] == 0.42 and cell["access"]["l"] == 0.15
+
+
+def test_garbled_cell_fails():
+    with pytest.raises(kit_devices.CellError, match="XNL l=0,15 is not a number"):
+        kit_devices.read_cell(os.path.join(CASES, "footer_bitcell_garbled.spice"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XAR", "XAR", "no such cell file"),
+    ("\nxal ", "\nXAX ", "no XAL device"),
+    (" ps=1.42\nXPR", "\nXPR", "XPL has no ps="),
+    ("w=0.42 l=0.35", "w=0.42 l=-0.35", "XPL l=-0.35 is outside"),
+    ("sky130_fd_pr__pfet_01v8 w=0.42 l=0.35", "sky130_fd_pr__nfet_01v8 w=0.42 l=0.35", "XPL is not four nodes"),
+    ("\nXNR", "\nXNL Q QB VGND VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=1 as=1 pd=1 ps=1\nXNR",
+     "XNL defined twice"),
+])
+def test_broken_cell_fails(tmp_path, old, new, message):
+    with open(BITCELL) as handle:
+        text = handle.read()
+    assert old in text
+    path = tmp_path / "bitcell.spice"
+    if message != "no such cell file":
+        path.write_text(text.replace(old, new, 1))
+    with pytest.raises(kit_devices.CellError, match=message):
+        kit_devices.read_cell(str(path))

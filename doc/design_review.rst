@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, each hunting one kind of failure: ordinary
+operation, limits and mode changes, and the budgets. A second reading of the plan added R13 to
+R15. Every finding below changed the plan or the circuit, and each is covered by a bench or a row
+of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocking
+     - Average power at typical with a free-running 400 MHz phase clock. An hd flip-flop spends
+       about 46 fJ a clock period, so the counter, control registers and clock gate alone take
+       about 150 uW and the macro about 300 uW against 250 uW.
+     - CLK at 200 MHz with both edges used, 4 periods a slot, a 2-bit Gray phase state, SAE and
+       SLEEP registers on the falling edge, input registers behind kit clock gates, D loaded on
+       writes only.
+     - power bench (power_uw, controller_uw), average_power row
+   * - R2
+     - blocking
+     - A clocked SAE makes clock-to-Q and the split at SAE blind to the footer. A footer ten
+       times too narrow still gives an access ratio of 1.00.
+     - gated_ratio is the cell-limited access (edge 0 to a 100 mV split, plus SAE to Q). The
+       project row bitline_ratio holds wordline-to-split at 1.10. A planted narrow footer share
+       must fail bitline_ratio.
+     - read_path, access_ratio and bitline_ratio rows. The planted footer fault is pending.
+   * - R3
+     - blocking
+     - Hold at ff_hot or at 125 C on a skewed corner for 10 us or more. A footer sized only for
+       access leaks far less than the off pull-ups, VGND climbs toward VDD and the cells lose
+       their data while cut_pct looks excellent.
+     - The footer is sized for a VGND window at every corner (60% gated-half cut below, hold SNM
+       of 100 mV above). The sizing script models pull-up, pull-down, access and junction terms
+       and sweeps the length.
+     - sizing script and its tests, hold_leakage (vgnd_mv, hold_snm_mv), hold SNM row,
+       hold_pattern_settled row
+   * - R4
+     - blocking
+     - hold_leakage with the default gmin of 1e-12 S. gmin across every junction carries more
+       current than the cells at cold, the cut reads about 3% and VGND sits at a gmin divider.
+     - Leakage benches run with gmin of 1e-16 S or less and print the gmin share. The cold
+       equilibrium comes from an operating point with every cell state set by .nodeset and
+       checked, and idle current from a transient that starts there.
+     - hold_leakage, gmin_share row
+   * - R5
+     - serious
+     - The skewed corners were only run cold, where VGND barely moves in 1 us, yet VGND climbs
+       highest with fast pull-ups against a slow footer at 125 C.
+     - The skewed corners are sf_hot and fs_hot at 1.62 V and 125 C. The skewed write at -40 C
+       is a project row. Note that in this PDK the leaky pull-ups are at fs, so fs_hot is the
+       upper edge of the window.
+     - corner set, write_cold_skewed row
+   * - R6
+     - serious
+     - Read of word 5, then write of word 12. WLEN, WDEN and PRE_B switch at edge 0 on the free
+       clock before the clock-gated address, data and SEL, so the old row's wordline rises with
+       the write drivers on and word 5 is overwritten. A pattern that writes every word before
+       reading any cannot see this.
+     - WLEN and WDEN reach the decoder and the write drivers through matched delays that are
+       slower than the address, SEL and data paths. rw_pattern interleaves reads and writes
+       across rows, complements D during reads and prints the peak of every unselected
+       wordline.
+     - rw_pattern (words_ok, unselected_wordline row), wlen_margin and wden_margin rows
+   * - R7
+     - serious
+     - SLEEP moving within the setup and hold window of edge 0 during a gated read. Sampled by
+       two registers, AWAKE and the access enable can resolve apart and the row is read with
+       the footer off.
+     - SLEEP is registered once, at falling edge 3 of a slot. AWAKE and the next slot's access
+       enable both come from that register.
+     - logic_bench cases with SLEEP near its edge and unknown (pending, the controller's bench
+       is not built yet)
+   * - R8
+     - serious
+     - Wake at ff_hot after a long idle with a gated read in the first slot. The wordline rises
+       before the footer has discharged VGND from its hold level.
+     - AWAKE rises half a period before edge 0 of the wake slot, so every row answers in the
+       first slot after wake.
+     - hold_pattern_settled row (VGND settled, gated rows read first)
+   * - R9
+     - serious
+     - CI time of sixteen whole-macro runs of about 3,000 transistors with a 400 MHz clock.
+     - The slower clock of R1. One rw_pattern run at typical is timed and the bench plan is set
+       from it.
+     - CPU times in the design notes
+   * - R10
+     - minor
+     - The read budget at ss_cold left out the SAE register and underestimated the decoder, so
+       access is about 4.4 ns and the 4.0 ns stretch is not met by this timing.
+     - Budget rebuilt from Liberty. The stretch needs SAE launched by a clock gate.
+     - read_access and read_access_stretch rows
+   * - R11
+     - minor
+     - Gated rows next to the periphery were argued from bitline delay, which is 1 to 2 ps.
+     - The claim is dropped. The gated rows stay next to the periphery for a short VGND strap.
+     - none needed
+   * - R12
+     - note
+     - The nfet_01v8 model raises threshold at short length, so a longer footer may leak more
+       per W/L.
+     - The sizing script sweeps the footer length.
+     - sizing script output
+   * - R13
+     - serious
+     - Retention and wake checked only 1 us after SLEEP, or only at hot corners. At ss_cold VGND
+       takes seconds to settle, so a 1 us hold leaves it near 0 V, and the spread of the
+       pull-up to pull-down leakage ratio can still move the settled VGND toward VDD.
+     - hold_pattern_settled starts the array in the checkerboard, turns the footer off until
+       VGND has settled (1 s of hold), wakes and reads the gated rows first, at every corner and
+       at sf, 1.62 V, -40 C.
+     - hold_pattern_settled and hold_pattern_settled_cold_skewed rows
+   * - R14
+     - serious
+     - Nothing holds the routed controller to the matched-delay margin. The flow reports setup
+       and hold slack only, so a late clock-gate branch on the address can open the old row
+       with the write drivers on.
+     - Rows hold the WLEN and WDEN margins positive at every corner on the synthesised
+       controller. The flow must constrain the latest A_R, SEL and D_R against the earliest
+       WLEN and WDEN, and the benches must take the routed delays.
+     - wlen_margin and wden_margin rows. The flow constraint and routed delays are pending
+       with the controller's flow.
+   * - R15
+     - serious
+     - CLK stopped low during sleep. The first rising edge after restart is edge 0, but the
+       SLEEP register still holds the sleep state, so the first access after wake is dropped.
+     - The pin rule is that CLK stops high after rising edge 3 of a sleeping slot. On restart
+       the first edge is falling edge 3, which samples SLEEP low before edge 0.
+     - hold_pattern and hold_pattern_settled both stop the clock this way and read in the first
+       slot after wake

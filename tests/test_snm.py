@@ -1,0 +1,146 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "benches", "snm.py")
+CASES = os.path.join(ROOT, "tests", "cases")
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import snm  # noqa: E402
+
+STEP = 1e-3
+
+
+def step_inverter(threshold, supply):
+    forced = np.arange(0, supply + STEP / 2, STEP)
+    return forced, np.where(forced < threshold, supply, 0.0)
+
+
+def linear_inverter(knee, supply):
+    # output at supply below knee, falling straight to 0 at supply - knee
+    forced = np.arange(0, supply + STEP / 2, STEP)
+    slope = supply / (supply - 2 * knee)
+    return forced, np.clip(supply - slope * (forced - knee), 0.0, supply)
+
+
+def write_curve(path, curve, name):
+    forced, read = curve
+    with open(path, "w") as handle:
+        handle.write(f" v-sweep        {name}\n")
+        for x, y in zip(forced, read):
+            handle.write(f" {x:.7e}  {y:.7e}\n")
+
+
+def run_script(folder, *extra):
+    return subprocess.run(
+        [sys.executable, SCRIPT, "--folder", str(folder), *extra],
+        capture_output=True, text=True,
+    )
+
+
+def printed(output):
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+# known squares
+
+def test_step_inverters_give_half_the_supply():
+    right = step_inverter(0.9, 1.8)
+    left = step_inverter(0.9, 1.8)
+    upper, lower = snm.lobes(right, left)
+    assert upper == pytest.approx(0.9, abs=3e-3)
+    assert lower == pytest.approx(0.9, abs=3e-3)
+
+
+def test_straight_line_inverters_give_the_knee():
+    # the largest square of a symmetric piecewise-linear pair has its corner at the knee
+    right = linear_inverter(0.54, 1.8)
+    left = linear_inverter(0.54, 1.8)
+    upper, lower = snm.lobes(right, left)
+    assert upper == pytest.approx(0.54, abs=3e-3)
+    assert lower == pytest.approx(0.54, abs=3e-3)
+
+
+def test_unequal_lobes_pick_the_smaller():
+    # right trips at 0.6 V, left at 0.4 V, on a 1 V supply
+    upper, lower = snm.lobes(step_inverter(0.6, 1.0), step_inverter(0.4, 1.0))
+    assert upper == pytest.approx(0.6, abs=3e-3)
+    assert lower == pytest.approx(0.4, abs=3e-3)
+
+
+def test_unequal_lobes_other_order():
+    upper, lower = snm.lobes(step_inverter(0.4, 1.0), step_inverter(0.6, 1.0))
+    assert upper == pytest.approx(0.4, abs=3e-3)
+    assert lower == pytest.approx(0.6, abs=3e-3)
+
+
+# the script as the testbench runs it
+
+@pytest.mark.parametrize("right_trip, left_trip", [(0.6, 0.4), (0.4, 0.6)])
+def test_script_prints_the_worst_lobe(tmp_path, right_trip, left_trip):
+    write_curve(tmp_path / "read_right.txt", step_inverter(right_trip, 1.0), "v(xcell.qb)")
+    write_curve(tmp_path / "read_left.txt", step_inverter(left_trip, 1.0), "v(xcell.q)")
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = printed(result.stdout)
+    assert values["snm_mv"] == pytest.approx(400, abs=3)
+    assert values["read_lobe_high_mv"] == pytest.approx(1000 * right_trip, abs=3)
+    assert values["read_lobe_low_mv"] == pytest.approx(1000 * left_trip, abs=3)
+
+
+def test_swapped_files_swap_the_lobes(tmp_path):
+    write_curve(tmp_path / "read_right.txt", step_inverter(0.4, 1.0), "v(xcell.qb)")
+    write_curve(tmp_path / "read_left.txt", step_inverter(0.6, 1.0), "v(xcell.q)")
+    values = printed(run_script(tmp_path).stdout)
+    assert values["read_lobe_high_mv"] == pytest.approx(400, abs=3)
+    assert values["read_lobe_low_mv"] == pytest.approx(600, abs=3)
+
+
+def test_prefix_and_name(tmp_path):
+    write_curve(tmp_path / "hold_right.txt", linear_inverter(0.3, 1.0), "v(xhold.qb)")
+    write_curve(tmp_path / "hold_left.txt", linear_inverter(0.3, 1.0), "v(xhold.q)")
+    result = run_script(tmp_path, "--prefix", "hold", "--name", "hold_snm_mv")
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["hold_snm_mv"] == pytest.approx(300, abs=3)
+
+
+def test_curve_with_exchanged_columns_fails(tmp_path):
+    forced, read = step_inverter(0.5, 1.0)
+    write_curve(tmp_path / "read_right.txt", (forced, read), "v(xcell.qb)")
+    write_curve(tmp_path / "read_left.txt", (read, forced), "v(xcell.q)")
+    assert run_script(tmp_path).returncode != 0
+
+
+# inputs that must fail
+
+def test_missing_curve_fails():
+    result = run_script(os.path.join(CASES, "snm_missing"))
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert "snm_mv" not in result.stdout
+
+
+def test_garbled_curve_fails():
+    result = run_script(os.path.join(CASES, "snm_garbled"))
+    assert result.returncode != 0
+    assert "snm_mv" not in result.stdout
+
+
+def test_short_curve_fails(tmp_path):
+    write_curve(tmp_path / "read_right.txt", (np.array([0.0, 1.0]), np.array([1.0, 0.0])), "v(xcell.qb)")
+    write_curve(tmp_path / "read_left.txt", step_inverter(0.5, 1.0), "v(xcell.q)")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_no_folder_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
