@@ -2,9 +2,6 @@ hold leakage of the array, footer off against VGND on VSS
 .include ../cells/bitcell.spice
 .include ../cells/footer_share.spice
 
-* leakage needs a gmin far below the cell currents, and an abstol to match
-.option gmin=1e-17 abstol=1e-17
-
 * rows, checkerboard, wordlines off, bitlines held at VDD
 .subckt row_even vdd vgnd vss
 X0 vdd vdd vss vdd vgnd vss bitcell
@@ -75,12 +72,11 @@ XR7 vdd vgnd vss row_odd
 * supplies, one per half so that each current is measured alone
 VLOW low 0 {vdd}
 VGATED gated 0 {vdd}
-VBYPASS bypass 0 {vdd}
 VSS vss 0 0
 VAWAKE awake 0 0
 
 * rows 0 to 7 on VSS
-* both arrays count this half, because it sees neither the footer nor VGND
+* the gated half with its footer bypassed is this same netlist, so its current stands for both
 XLOW low vss vss half
 
 * rows 8 to 15 behind the footer, off
@@ -102,49 +98,26 @@ XF14 vgnd awake vss footer_share
 XF15 vgnd awake vss footer_share
 XF16 vgnd awake vss footer_share
 
-* rows 8 to 15 with VGND on VSS
-XBYPASS bypass vss vss half
-
-* hold butterfly of a gated cell on the same VGND
-* after the leakage window, Q is forced and ramped, then QB
-* switches join the forcing sources so that one cell gives both curves in one transient
-VDDHOLD hold_vdd 0 {vdd}
-EHOLD hold_vgnd 0 vgnd 0 1
-XHOLD hold_vdd hold_vdd vss hold_vdd hold_vgnd vss bitcell
-VCTRLQ ctrl_q 0 pwl(0 0 1.0u 0 1.01u 1 2.1u 1 2.11u 0)
-VCTRLQB ctrl_qb 0 pwl(0 0 2.2u 0 2.21u 1 3.3u 1 3.31u 0)
-VQ force_q 0 pwl(0 0 1.1u 0 2.0u {vdd})
-VQB force_qb 0 pwl(0 0 2.3u 0 3.2u {vdd})
-SQ force_q xhold.q ctrl_q 0 forcing
-SQB force_qb xhold.qb ctrl_qb 0 forcing
-.model forcing sw vt=0.5 vh=0.1 ron=1e-3 roff=1e15
-.nodeset v(xhold.q)=0 v(xhold.qb)={vdd}
-
 .control
 set wr_vecnames
 set wr_singlescale
 option numdgt=7
 
-* equilibrium from the cell states
-op
-print all > hold_op.txt
+* leakage needs a gmin far below the cell currents; at this abstol Newton needs a few thousand
+* iterations, and the default limit sends ngspice to gmin stepping, which drops the nodesets
+set gmin_value = 1e-18
+option gmin=$gmin_value abstol=1e-17 itl1=2000
+echo "gmin = $gmin_value" > hold_gmin.txt
 
-* idle current, from a transient that starts at the operating point
-save i(VLOW) i(VGATED) i(VBYPASS) v(vgnd) v(low) v(ctrl_q) v(ctrl_qb) v(xhold.q) v(xhold.qb)
-tran 10n 3.4u
-meas tran current_low avg i(VLOW) from=0.5u to=1u
-meas tran current_gated avg i(VGATED) from=0.5u to=1u
-meas tran current_bypass avg i(VBYPASS) from=0.5u to=1u
-meas tran vgnd_end find v(vgnd) at=1u
+* idle current from a transient that starts at the nodeset operating point
+* its first point is that operating point, so the cell states are read there
+tran 10n 0.2u
+wrdata hold_start.txt all
+meas tran current_low avg i(VLOW) from=0.1u to=0.2u
+meas tran current_gated avg i(VGATED) from=0.1u to=0.2u
+meas tran vgnd_end find v(vgnd) at=0.2u
 let supply = v(low)[0]
-print supply vgnd_end current_low current_gated current_bypass > hold_tran.txt
-wrdata hold_butterfly.txt v(ctrl_q) v(ctrl_qb) v(xhold.q) v(xhold.qb)
-
-* operating point again at ten times the gmin, for its share
-save all
-option gmin=1e-16
-op
-print i(VLOW) i(VGATED) i(VBYPASS) v(vgnd) > hold_gmin.txt
+print supply vgnd_end current_low current_gated > hold_tran.txt
 rusage all
 .endc
 .end

@@ -6,12 +6,12 @@ import os
 import re
 import sys
 
-HALVES = {"xlow": "ungated", "xgated": "gated", "xbypass": "bypassed"}
+HALVES = {"xlow": "ungated", "xgated": "gated"}
 ROWS = 8
 COLUMNS = 16
-GMIN_RATIO = 10
+FOOTER_SHARES = 16
 
-CELL_NODE = re.compile(r"^(xlow|xgated|xbypass)\.xr(\d+)\.x(\d+)\.(q|qb)$")
+CELL_NODE = re.compile(r"^(?:v\()?(xlow|xgated)\.xr(\d+)\.x(\d+)\.(q|qb)\)?$")
 
 
 class LeakageError(Exception):
@@ -40,6 +40,26 @@ def read_values(path):
     return values
 
 
+def read_start(path):
+    """First row of a wrdata file with vector names, as a dict, names in lower case."""
+    if not os.path.isfile(path):
+        raise LeakageError(f"{path}: missing")
+    with open(path) as handle:
+        names = handle.readline().split()
+        line = handle.readline()
+    try:
+        row = [float(field) for field in line.split()]
+    except ValueError:
+        raise LeakageError(f"{path}:2: garbled line: {line.strip()}")
+    if not names or len(row) != len(names) or not all(math.isfinite(v) for v in row):
+        raise LeakageError(f"{path}:2: garbled line: {line.strip()}")
+    values = {}
+    for name, value in zip(names, row):
+        match = re.fullmatch(r"v\((.*)\)", name.lower())
+        values[match.group(1) if match else name.lower()] = value
+    return values
+
+
 def need(values, name, path):
     if name not in values:
         raise LeakageError(f"{path}: no value for {name}")
@@ -64,12 +84,7 @@ def check_log(path):
 
 def check_cells(values, supply, vgnd):
     """Every cell must hold its checkerboard bit with at least half of its own swing."""
-    nodes = {}
-    for name, value in values.items():
-        match = CELL_NODE.match(name)
-        if match:
-            half, row, column, side = match.groups()
-            nodes[(half, int(row), int(column), side)] = value
+    nodes = cell_nodes(values)
 
     problems = []
     count = 0
@@ -93,70 +108,65 @@ def check_cells(values, supply, vgnd):
     return count, problems
 
 
-def split_butterfly(path, folder):
-    """Cut the forced stretches of the hold transient into the two curves that snm.py reads."""
-    if not os.path.isfile(path):
-        raise LeakageError(f"{path}: missing")
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, 2):
-            try:
-                row = [float(field) for field in line.split()]
-            except ValueError:
-                raise LeakageError(f"{path}:{number}: garbled line: {line.strip()}")
-            if len(row) != len(names) or not all(math.isfinite(v) for v in row):
-                raise LeakageError(f"{path}:{number}: garbled line: {line.strip()}")
-            rows.append(row)
-    wanted = ["v(ctrl_q)", "v(ctrl_qb)", "v(xhold.q)", "v(xhold.qb)"]
-    if any(name not in names for name in wanted):
-        raise LeakageError(f"{path}: columns {names}, expected {wanted}")
-    ctrl_q, ctrl_qb, q, qb = (names.index(name) for name in wanted)
+def gmin_current(nodes, half, supply, vgnd):
+    """Largest current that gmin can carry in one half, from every junction's voltage.
 
-    for switch, forced, read, side in ((ctrl_q, q, qb, "right"), (ctrl_qb, qb, q, "left")):
-        points = []
-        for row in rows:
-            # keep the ramp only, one point per forced level
-            if row[switch] > 0.9 and (not points or row[forced] > points[-1][0] + 1e-6):
-                points.append((row[forced], row[read]))
-        with open(os.path.join(folder, f"hold_{side}.txt"), "w") as handle:
-            handle.write("forced read\n")
-            for x, y in points:
-                handle.write(f"{x:.7e} {y:.7e}\n")
+    ngspice puts gmin across each drain and source junction of a MOSFET and nowhere else in a
+    static circuit, so the sum of gmin times each junction voltage bounds its share.
+    """
+    ground = vgnd if half == "xgated" else 0.0
+    volts = 0.0
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            q = nodes[(half, row, column, "q")]
+            qb = nodes[(half, row, column, "qb")]
+            # pull-ups, pull-downs, access devices with their bitline at VDD
+            volts += abs(supply - q) + abs(supply - qb)
+            volts += abs(q) + abs(qb) + 2 * abs(ground)
+            volts += 2 * abs(supply) + abs(q) + abs(qb)
+    if half == "xgated":
+        volts += FOOTER_SHARES * abs(vgnd)
+    return volts
 
 
-def figures(operating, transient, raised_gmin):
+def cell_nodes(values):
+    nodes = {}
+    for name, value in values.items():
+        match = CELL_NODE.match(name)
+        if match:
+            half, row, column, side = match.groups()
+            nodes[(half, int(row), int(column), side)] = value
+    return nodes
+
+
+def figures(start, transient, gmin):
     supply = need(transient, "supply", "hold_tran.txt")
     vgnd = need(transient, "vgnd_end", "hold_tran.txt")
     currents = {}
-    for name in ("low", "gated", "bypass"):
+    for name in ("low", "gated"):
         current = -need(transient, f"current_{name}", "hold_tran.txt")
         if current <= 0:
             raise LeakageError(f"current of the {name} half is {current:g} A, not drawn from VDD")
         currents[name] = current
 
-    # gmin carries a current in proportion to its value, so two operating points give its share
+    start_vgnd = need(start, "vgnd", "hold_start.txt")
+    nodes = cell_nodes(start)
     shares = []
-    for name in ("low", "gated", "bypass"):
-        base = -need(operating, f"v{name}#branch", "hold_op.txt")
-        raised = -need(raised_gmin, f"i(v{name})", "hold_gmin.txt")
-        if base <= 0:
-            raise LeakageError(f"operating current of the {name} half is {base:g} A")
-        shares.append(abs(raised - base) / ((GMIN_RATIO - 1) * base))
+    for half, name in (("xlow", "low"), ("xgated", "gated")):
+        shares.append(gmin * gmin_current(nodes, half, supply, start_vgnd) / currents[name])
 
     cells = ROWS * COLUMNS
     gated_array = currents["low"] + currents["gated"]
-    bypassed_array = currents["low"] + currents["bypass"]
+    bypassed_array = 2 * currents["low"]
     return {
         "cut_pct": 100 * (1 - gated_array / bypassed_array),
-        "half_cut_pct": 100 * (1 - currents["gated"] / currents["bypass"]),
+        "half_cut_pct": 100 * (1 - currents["gated"] / currents["low"]),
         "vgnd_mv": 1000 * vgnd,
         "leak_per_cell_pa": 1e12 * gated_array / (2 * cells),
         "leak_ungated_per_cell_pa": 1e12 * currents["low"] / cells,
         "leak_gated_per_cell_pa": 1e12 * currents["gated"] / cells,
-        "leak_bypassed_per_cell_pa": 1e12 * currents["bypass"] / cells,
         "gmin_share_pct": 100 * max(shares),
-    }, supply, vgnd
+    }, supply, start_vgnd
 
 
 def main(argv=None):
@@ -172,24 +182,22 @@ def main(argv=None):
 
     try:
         notes = check_log(path("run.log"))
-        operating = read_values(path("hold_op.txt"))
+        start = read_start(path("hold_start.txt"))
         transient = read_values(path("hold_tran.txt"))
-        raised_gmin = read_values(path("hold_gmin.txt"))
-        results, supply, vgnd = figures(operating, transient, raised_gmin)
-        count, problems = check_cells(operating, supply, need(operating, "vgnd", "hold_op.txt"))
-        split_butterfly(path("hold_butterfly.txt"), args.folder)
+        gmin = need(read_values(path("hold_gmin.txt")), "gmin", "hold_gmin.txt")
+        count, problems = check_cells(start, need(transient, "supply", "hold_tran.txt"),
+                                      need(start, "vgnd", "hold_start.txt"))
+        if problems:
+            for problem in problems[:20]:
+                print(f"leakage: {problem}", file=sys.stderr)
+            raise LeakageError(f"{len(problems)} of {ROWS * COLUMNS * len(HALVES)} cells lost their state")
+        results, _, _ = figures(start, transient, gmin)
     except LeakageError as error:
         print(f"leakage: {error}", file=sys.stderr)
         return 1
 
     for note in notes:
         print(f"note: the operating point needed {note}")
-    if problems:
-        for problem in problems[:20]:
-            print(f"leakage: {problem}", file=sys.stderr)
-        print(f"leakage: {len(problems)} of {count} cells lost their state", file=sys.stderr)
-        return 1
-
     print(f"cells_checked = {count}")
     for name, value in results.items():
         print(f"{name} = {value:.4g}")

@@ -14,6 +14,7 @@ FIRST_EDGE_NS = 10.0
 RESET_RELEASE_NS = 6.0
 WORDS = 32
 BITS = 8
+MARK_NS = 0.025
 
 
 @dataclass
@@ -32,6 +33,7 @@ class Sequence:
     macro: str = "xk.xcore."  # path of the array in the deck, for the power-up state of the cells
     max_step_ns: float = 1.0
     preset: bool = False  # cells start in the checkerboard instead of being written
+    fine: tuple = ()  # (slot, from, to) in ns after the slot's edge 0, stepped at most MARK_NS apart
 
     def edge0_ns(self, index):
         start = FIRST_EDGE_NS
@@ -87,13 +89,13 @@ def read_path():
     """Far column reads of the same data from an ungated row (word 0) and a gated row (word 30), each changing Q."""
     slots = [Slot("write", 0, 0xFF), Slot("write", 30, 0xFF), Slot("write", 2, 0x00),
              Slot("read", 2, 0x00), Slot("read", 0, 0xFF), Slot("read", 2, 0x00), Slot("read", 30, 0xFF)]
-    return Sequence("read_path", slots)
+    return Sequence("read_path", slots, fine=((4, 0.4, 4.5), (6, 0.4, 4.5)))
 
 
 def write_path():
     """Write that flips a gated cell of the far column, right after a write to the other column with other data."""
     slots = [Slot("write", 30, 0x00), Slot("write", 31, 0x00), Slot("write", 30, 0xFF), Slot("read", 30, 0xFF)]
-    return Sequence("write_path", slots)
+    return Sequence("write_path", slots, fine=((2, 0.2, 3.6), (2, 5.3, 8.0)))
 
 
 def power():
@@ -106,11 +108,12 @@ def power():
     return Sequence("power", slots, macro="xcore.")
 
 
-def hold_pattern_settled(hold_ns=1e9):
-    """Checkerboard set at power-up, footer off until VGND has settled, gated rows read first."""
+def hold_pattern_settled(hold_ns=1e10):
+    """Checkerboard set at power-up, footer off until VGND has settled, the 16 gated words read first, then word 0."""
     slots = [Slot("sleep"), Slot("sleep", clock_stop_ns=hold_ns)]
-    slots += [Slot("read", address, checkerboard(address)) for address in [*range(WORDS // 2, WORDS), *range(WORDS // 2)]]
-    return Sequence("hold_pattern_settled", slots, inverted_data=True, max_step_ns=hold_ns / 50, preset=True)
+    slots += [Slot("read", address, checkerboard(address)) for address in [*range(WORDS // 2, WORDS), 0]]
+    # ngspice takes 1e-11 of the largest step as its smallest, so the step is kept far below the hold
+    return Sequence("hold_pattern_settled", slots, inverted_data=True, max_step_ns=2e7, preset=True)
 
 
 SEQUENCES = {"rw_pattern": rw_pattern, "hold_pattern": hold_pattern, "hold_pattern_settled": hold_pattern_settled,
@@ -174,6 +177,14 @@ def stimulus(sequence):
              f"VSRC_RST_N SRC_RST_N 0 PWL({reset.pwl(level)})"]
     lines += [f"VSRC_{name} SRC_{name} 0 PWL({wave.pwl(level)})" for name, wave in pins.items()]
     lines += [f"VSRC_D{bit} SRC_D{bit} 0 PWL({wave.pwl(flip)})" for bit, wave in enumerate(data)]
+
+    # time-step marks: a bitline splits by 100 mV in tens of ps, where ngspice would step 200 ps
+    for number, (index, start, stop) in enumerate(sequence.fine):
+        pulses = math.ceil((stop - start) / (4 * MARK_NS))
+        mark = f"{MARK_NS * 1000:g}p"
+        lines.append(f"VMARK{number} MARK{number} 0 PULSE(0 1m {sequence.edge0_ns(index) + start:.12g}n "
+                     f"{mark} {mark} {mark} {4 * MARK_NS * 1000:g}p {pulses})")
+        lines.append(f"RMARK{number} MARK{number} 0 1k")
 
     # power-up state, so the operating point leaves no cell at its metastable point
     lines.append("")

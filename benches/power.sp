@@ -10,6 +10,9 @@ XCORE PRE_B_R WLEN_R SAE_R WDEN_R SEL_R AWAKE_R AR1 AR2 AR3 AR4 DR0 DR1 DR2 DR3 
 .param wire_r=1 wire_c=1
 .option klu bypass=1
 
+* only the measured nodes, so eight runs at once fit in memory
+.save i(VDD) i(VDDC)
+
 * slots 2 to 11, after the first write and read have left the power-up state
 .meas tran i_core avg i(VDD) from=50n to=250n
 .meas tran i_ctrl avg i(VDDC) from=50n to=250n

@@ -7,6 +7,10 @@ XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q
 .param wire_r=1 wire_c=1
 .option klu bypass=1
 
+* only the measured nodes, so eight runs at once fit in memory
+.save v(vdd) v(clk) v(q7) v(xk.xcore.sae) v(xk.xcore.wlf0) v(xk.xcore.wlf15) v(xk.xcore.dl7) v(xk.xcore.dlb7)
+.save v(xk.xcore.xdec.plb1) v(xk.xcore.xdec.plb3) v(xk.xcore.xdec.phb0) v(xk.xcore.xdec.phb3) v(xk.xcore.xdec.wlenb)
+
 * bitline development is taken from the wordline at 10% of VDD at the far cell, because the split
 * reaches 100 mV within tens of picoseconds of the cell turning on
 

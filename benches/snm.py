@@ -9,6 +9,7 @@ read voltage in the second.
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -46,6 +47,78 @@ def read_curve(path):
     if np.any(np.diff(forced) <= 0):
         raise CurveError(f"{path}: forced voltage does not rise monotonically")
     return forced, read
+
+
+CELL_NODE = re.compile(r"^v\(x(\d+)\.(q|qb)\)$")
+
+
+def read_values(path):
+    """Lines of the form 'name = number' as a dict, names in lower case."""
+    if not os.path.isfile(path):
+        raise CurveError(f"{path}: missing")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            name, equals, text = line.partition("=")
+            try:
+                value = float(text)
+            except ValueError:
+                raise CurveError(f"{path}:{number}: garbled line: {line.strip()}")
+            if not equals or not math.isfinite(value):
+                raise CurveError(f"{path}:{number}: garbled line: {line.strip()}")
+            values[name.strip().lower()] = value
+    return values
+
+
+def check_log(path):
+    if not os.path.isfile(path):
+        raise CurveError(f"{path}: missing")
+    with open(path, errors="replace") as handle:
+        if "Transient op started" in handle.read():
+            raise CurveError("the operating point failed and ngspice fell back to a transient one")
+
+
+def check_cells(path):
+    """Cells x0, x1, ... of a column hold the checkerboard, Q high in even rows.
+
+    Returns the number of cells checked and the ground found.
+    """
+    values = read_values(path)
+    for name in ("v(vdd)", "v(vgnd)"):
+        if name not in values:
+            raise CurveError(f"{path}: no value for {name}")
+    supply = values["v(vdd)"]
+    ground = values["v(vgnd)"]
+    swing = supply - ground
+    if swing <= 0:
+        raise CurveError(f"{path}: VGND {ground:g} V is not below VDD {supply:g} V")
+
+    nodes = {}
+    for name, value in values.items():
+        match = CELL_NODE.match(name)
+        if match:
+            nodes[(int(match.group(1)), match.group(2))] = value
+    rows = sorted({row for row, _ in nodes})
+    if not rows:
+        raise CurveError(f"{path}: no cell nodes")
+
+    problems = []
+    for row in rows:
+        if (row, "q") not in nodes or (row, "qb") not in nodes:
+            problems.append(f"row {row}: node missing")
+            continue
+        split = nodes[(row, "q")] - nodes[(row, "qb")]
+        if row % 2:
+            split = -split
+        if split < 0:
+            problems.append(f"row {row}: flipped ({split:.3f} V)")
+        elif split < 0.5 * swing:
+            problems.append(f"row {row}: near mid-rail ({split:.3f} V)")
+    if problems:
+        raise CurveError("cells lost their state: " + ", ".join(problems))
+    return len(rows), ground
 
 
 def lobes(right, left):
@@ -88,6 +161,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--prefix", default="read")
     parser.add_argument("--name", default="snm_mv")
+    parser.add_argument("--cells", help="cell states at the operating point, checked before the butterfly")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     if not args.folder:
@@ -95,6 +169,9 @@ def main(argv=None):
         return 2
 
     try:
+        if args.cells:
+            check_log(os.path.join(args.folder, "run.log"))
+            cells, _ = check_cells(os.path.join(args.folder, args.cells))
         right = read_curve(os.path.join(args.folder, f"{args.prefix}_right.txt"))
         left = read_curve(os.path.join(args.folder, f"{args.prefix}_left.txt"))
         upper, lower = lobes(right, left)
@@ -102,6 +179,8 @@ def main(argv=None):
         print(f"snm: {error}", file=sys.stderr)
         return 1
 
+    if args.cells:
+        print(f"{args.prefix}_cells_checked = {cells}")
     print(f"{args.prefix}_lobe_high_mv = {1000 * upper:.2f}")
     print(f"{args.prefix}_lobe_low_mv = {1000 * lower:.2f}")
     print(f"{args.name} = {1000 * min(upper, lower):.2f}")

@@ -2,7 +2,10 @@
 .subckt control_drivers PRE_B_IN WLEN_IN SAE_IN WDEN_IN SEL_IN AWAKE_IN PRE_B WLEN SAE WDEN SEL SEL_B AWAKE VDD VSS
 
 * precharge, 16 precharge cells of 2.3 um pfet gate each
-XP1 PRE_B_IN PRE_BX VDD VSS control_drivers_inv wn=0.64 wp=1.26
+* precharge turns on through the delay chain, so the wordline has fallen before the equaliser shorts
+* the bitlines. Released at once, since an early release does no harm.
+XP0 PRE_B_IN PRE_B_DLY VDD VSS control_drivers_delay
+XP1 PRE_B_IN PRE_B_DLY PRE_BX VDD VSS control_drivers_nor2
 XP2 PRE_BX PRE_B VDD VSS control_drivers_inv wn=2 wp=4
 
 * sense enable, 8 tails and reset pfets
@@ -40,6 +43,13 @@ XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
 XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+.subckt control_drivers_nor2 A B Y VDD VSS
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XPA M A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3
+XPB Y B M VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=2.3 ps=4.58
 .ends
 
 .subckt control_drivers_delay A Y VDD VSS

@@ -34,6 +34,24 @@ a cell at ff_hot, and the footer sized for a 50 mV lift is 86.4 um at L = 0.25 u
 share). Shorter footers leak much more per square (L = 0.15 um leaks 18 times more a micron than
 0.25 um at ff_hot), so the sizing script picks the length by leakage margin.
 
+Cells flipped after their write
+-------------------------------
+
+The first rw_pattern runs at tt read 31 words of 32: word 18 read back as the complement of what
+was written, the cell having flipped about 0.6 ns after the end of its own write. This was first
+put down to a race, the equaliser shorting the bitlines while the far wordline was still partly
+on, and PRE_B was given a delayed fall (it still rises at once). The next run at tt read 0 words:
+every read gave the complement of the word written. A 245 ns cut of the same deck, with the time
+points printed, showed the cause. The deck ran with a charge tolerance of 1e-13 C, fifty times the
+2 fC of a cell node, so the truncation-error control never cut the step: ngspice stepped 0.26,
+0.51 and 0.62 ns across the fall of the wordline and the turn-on of precharge, no step was
+rejected, and the written cell was driven to 2.0 V and flipped. With chgtol = 1e-14 C and
+abstol = 1e-11 A the same cut takes 1,654 time points instead of 1,261, every written cell keeps
+its bit and every read returns its word, as it does with the default tolerances (2,062 time
+points). The pattern decks now use these tolerances, and their comment says why. The delayed fall
+of PRE_B stays: write_path prints the margin between the far wordline falling to a tenth of VDD
+and PRE_B falling, and the row precharge_margin holds it positive at every corner.
+
 Metastable cells at the operating point
 ---------------------------------------
 
@@ -41,16 +59,100 @@ The first whole-macro run drew 378 uA from VDD at its operating point. Every bit
 at its metastable point, because nothing sets a symmetric latch before the transient. Each
 whole-macro stimulus now sets a power-up state on every cell with .ic.
 
+Hold operating point by gmin stepping
+-------------------------------------
+
+The first hold_snm runs at tt, 30 mismatch samples at 27 C and 30 at -40 C, lost 6 of the 60: in
+each, the cell states printed at the operating point were all near mid-rail with VGND at 1.38 V.
+Their logs show that Newton did not converge within the default 100 iterations at an absolute
+tolerance of 1e-17 A, and ngspice went on by dynamic gmin stepping, which drops the nodesets and
+found the collapsed solution. With itl1 = 2000 the same samples converge by Newton alone in a few
+thousand iterations, to VGND of 347 mV (27 C) and 365 mV (-40 C) with every cell in its state.
+hold_snm and hold_leakage now set itl1 = 2000, and both scripts refuse a run whose printed cell
+states are not the checkerboard.
+
+Settled hold at ss_cold
+-----------------------
+
+hold_pattern_settled first ran with gmin of 1e-15 S and 1 s of hold. Every corner read its 17
+words, and VGND at wake matched the hold operating point of hold_leakage within 2 mV at tt,
+ff_hot, sf_hot and fs_hot, but at ss_cold it was 528 mV against 671 mV. The gated half leaks
+under 1 pA there, and gmin times the voltage of the some 260 junctions on VGND comes to about a
+sixth of that, so gmin held VGND low, on the side that flatters retention. A 100 s hold with the largest step at a fiftieth
+of it read only 13 words, with an unselected wordline at 1.73 V. ngspice takes 1e-11 of the
+largest step as its smallest, 20 ps there, which is the likely cause, and with a 20 ms step the
+wake reads cleanly. The bench now runs with gmin
+of 1e-18 S, 10 s of hold and a largest step of 20 ms. At ss_cold VGND then reaches 662 mV before
+wake, and all 17 words read back.
+
 Whole-macro simulation time
 ---------------------------
 
 The first rw_pattern deck ran with a 0.1 ns print step, which ngspice also takes as its largest
-time step, and the sparse solver of ngspice. A 70 ns run took 232 s, most of it for loading and
-factoring a matrix of about 2,700 BSIM4 devices on each of 4,741 iterations. The KLU solver, device
-bypass, a 1 ns largest step and a relative tolerance of 2e-3 brought the same 70 ns to 28 s. The
-controller alone sets the iteration count (2,576 iterations in 70 ns, 8.4 s), because every clock
-edge moves its registers, while every array device is loaded on each iteration. The hold benches
-keep the default absolute and charge tolerances, because their currents are picoamperes.
+time step, and the sparse solver of ngspice. A 70 ns run took 232 s, most of it for loading a
+matrix of about 2,700 BSIM4 devices on each of 4,741 iterations. The KLU solver, device bypass and
+a 1 ns largest step brought the same 70 ns to 28 s; the loose charge tolerance that was also set
+then is the failure of the note above. Runs of the first 245 ns of rw_pattern at tt (12 slots,
+ngspice 45, one thread, six such runs at once on 8 cores) gave these CPU times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (all with KLU)
+     - Time points
+     - Iterations
+     - Analysis s
+     - Words right
+   * - bypass, reltol 2e-3, chgtol 1e-13, abstol 1e-10
+     - 1,261
+     - 8,111
+     - 95
+     - none
+   * - bypass, reltol 2e-3, chgtol 1e-14, abstol 1e-11
+     - 1,654
+     - 9,832
+     - 110
+     - all
+   * - bypass, default tolerances
+     - 2,062
+     - 11,507
+     - 139
+     - all
+   * - no bypass, reltol 2e-3, chgtol 1e-13
+     - 1,265
+     - 8,268
+     - 144
+     - not checked
+   * - default options
+     - 2,058
+     - 11,493
+     - 182
+     - not checked
+
+With the bitcells replaced by a resistor and a capacitor on each node, the first row's options
+took 38 s instead of 95 s, so the 256 cells cost about 60% of the load. Each kit device carries
+internal drain, source and body nodes (15,949 equations in all), and Newton takes about six
+iterations a time point, as ngspice has no predictor.
+
+Time steps across the bitline split
+-----------------------------------
+
+The first full run gave a bitline_ratio of 0.354 at sf_hot against 0.93 to 1.01 at the other
+corners. With the default tolerances ngspice stepped 200 ps across the wordline rise, longer than
+the 70 to 200 ps from the wordline at a tenth of VDD to a 100 mV split, so both measures were
+interpolated across one step. read_path and write_path now carry time-step marks, pulse sources
+with a corner every 25 ps over the measured edges of their slots, and the same read at sf_hot
+gives 1.009. The access time moved from 3.496 to 3.437 ns with them.
+
+Memory of whole-macro runs
+--------------------------
+
+In the first full run the kernel stopped two hold_pattern runs at ff_hot for want of memory. A
+whole-macro ngspice run of 245 ns peaked at 2.3 GB, and 1.0 GB with the bitcells replaced by a
+resistor and a capacitor on each node, so the 1,536 kit device instances of the array hold about
+1.3 GB. The decks saved every node as well, which on 15,949 equations adds about 130 MB a
+thousand time points, and eight runs at once went over the 24 GB of the machine. Each
+whole-macro deck now saves only the nodes it measures.
 
 Differential measures
 ---------------------

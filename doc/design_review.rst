@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, each hunting one kind of failure: ordinary
-operation, limits and mode changes, and the budgets. A second reading of the plan added R13 to
-R15. Every finding below changed the plan or the circuit, and each is covered by a bench or a row
+The plan was read for faults, one kind of failure at a time: ordinary operation, limits and mode
+changes, and the budgets. A second reading of the plan added R13 to R15. Every finding below changed the plan or the circuit, and each is covered by a bench or a row
 of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part is not built.
 
 .. list-table::
@@ -40,8 +39,8 @@ of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part i
      - The footer is sized for a VGND window at every corner (60% gated-half cut below, hold SNM
        of 100 mV above). The sizing script models pull-up, pull-down, access and junction terms
        and sweeps the length.
-     - sizing script and its tests, hold_leakage (vgnd_mv, hold_snm_mv), hold SNM row,
-       hold_pattern_settled row
+     - sizing script and its tests, hold_leakage (vgnd_mv), hold_snm bench (hold_snm_mv at the
+       VGND of the hold operating point), hold_snm row, hold_pattern_settled row
    * - R4
      - blocking
      - hold_leakage with the default gmin of 1e-12 S. gmin across every junction carries more
@@ -114,9 +113,11 @@ of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part i
        takes seconds to settle, so a 1 us hold leaves it near 0 V, and the spread of the
        pull-up to pull-down leakage ratio can still move the settled VGND toward VDD.
      - hold_pattern_settled starts the array in the checkerboard, turns the footer off until
-       VGND has settled (1 s of hold), wakes and reads the gated rows first, at every corner and
-       at sf, 1.62 V, -40 C.
-     - hold_pattern_settled and hold_pattern_settled_cold_skewed rows
+       VGND has settled (10 s of hold), wakes and reads the gated rows first, at every corner and
+       at sf, 1.62 V, -40 C. The hold SNM (30 samples) is taken at the VGND of the hold
+       operating point at every corner and at sf, 1.62 V, -40 C.
+     - hold_pattern_settled, hold_pattern_settled_cold_skewed, hold_snm and
+       hold_snm_cold_skewed rows
    * - R14
      - serious
      - Nothing holds the routed controller to the matched-delay margin. The flow reports setup

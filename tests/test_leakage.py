@@ -12,9 +12,9 @@ CASES = os.path.join(ROOT, "tests", "cases")
 SUPPLY = 1.8
 
 
-def cell_lines(vgnd, flip=None, weak=None):
-    lines = []
-    for half in ("xlow", "xgated", "xbypass"):
+def cell_values(vgnd, flip=None, weak=None):
+    values = {}
+    for half in ("xlow", "xgated"):
         ground = vgnd if half == "xgated" else 0.0
         for row in range(8):
             for column in range(16):
@@ -25,50 +25,32 @@ def cell_lines(vgnd, flip=None, weak=None):
                     high, low = low, high
                 if (half, row, column) == weak:
                     high = low = (SUPPLY + ground) / 2
-                lines.append(f"{half}.xr{row}.x{column}.q = {high:.7e}")
-                lines.append(f"{half}.xr{row}.x{column}.qb = {low:.7e}")
-    return lines
+                values[f"{half}.xr{row}.x{column}.q"] = high
+                values[f"{half}.xr{row}.x{column}.qb"] = low
+    return values
 
 
-def butterfly_lines(threshold=0.9):
-    # switch on, ramp, switch off, for Q and then QB, with step inverters
-    lines = ["time v(ctrl_q) v(ctrl_qb) v(xhold.q) v(xhold.qb)"]
-    time = 0.0
-    for step in range(200):
-        forced = SUPPLY * min(step, 180) / 180
-        read = SUPPLY if forced < threshold else 0.5
-        lines.append(f"{time:.7e} 1 0 {forced:.7e} {read:.7e}")
-        time += 1e-8
-    for step in range(200):
-        forced = SUPPLY * min(step, 180) / 180
-        read = SUPPLY if forced < threshold else 0.5
-        lines.append(f"{time:.7e} 0 1 {read:.7e} {forced:.7e}")
-        time += 1e-8
-    return lines
+def write_start(path, values, wrap=False):
+    # wrdata with vector names and one scale, two time points
+    names = ["time"] + [f"v({name})" if wrap else name for name in values]
+    rows = [[0.0] + list(values.values()), [1e-8] + list(values.values())]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.7e}" for value in row) + "\n")
 
 
-def write_run(folder, low=10e-12, gated=4e-12, bypass=10e-12, vgnd=0.5,
-              gmin_extra=0.009, flip=None, weak=None, log="Note: Simulation executed from .control section\n"):
-    operating = [
-        f"vgnd = {vgnd:.7e}",
-        f"vlow#branch = {-low:.7e}",
-        f"vgated#branch = {-gated:.7e}",
-        f"vbypass#branch = {-bypass:.7e}",
-    ] + cell_lines(vgnd, flip, weak)
-    (folder / "hold_op.txt").write_text("\n".join(operating) + "\n")
+def write_run(folder, low=10e-12, gated=4e-12, vgnd=0.5, gmin=1e-18,
+              flip=None, weak=None, wrap=False, log="Note: Simulation executed from .control section\n"):
+    values = {"vgnd": vgnd, "low": SUPPLY, "gated": SUPPLY, "vlow#branch": -low}
+    values.update(cell_values(vgnd, flip, weak))
+    write_start(folder / "hold_start.txt", values, wrap)
     (folder / "hold_tran.txt").write_text(
         f"supply = {SUPPLY:.7e}\nvgnd_end = {vgnd:.7e}\n"
-        f"current_low = {-low:.7e}\ncurrent_gated = {-gated:.7e}\ncurrent_bypass = {-bypass:.7e}\n"
+        f"current_low = {-low:.7e}\ncurrent_gated = {-gated:.7e}\n"
     )
-    # gmin ten times higher adds nine times its own share
-    (folder / "hold_gmin.txt").write_text(
-        f"i(vlow) = {-low * (1 + gmin_extra):.7e}\n"
-        f"i(vgated) = {-gated * (1 + gmin_extra / 2):.7e}\n"
-        f"i(vbypass) = {-bypass * (1 + gmin_extra / 3):.7e}\n"
-        f"v(vgnd) = {vgnd:.7e}\n"
-    )
+    (folder / "hold_gmin.txt").write_text(f"gmin = {gmin:g}\n")
     (folder / "run.log").write_text(log)
-    (folder / "hold_butterfly.txt").write_text("\n".join(butterfly_lines()) + "\n")
 
 
 def run_script(folder):
@@ -95,28 +77,43 @@ def test_known_cut(tmp_path):
     assert values["vgnd_mv"] == pytest.approx(500, abs=0.1)
     assert values["leak_per_cell_pa"] == pytest.approx(14 / 256, rel=1e-3)
     assert values["leak_gated_per_cell_pa"] == pytest.approx(4 / 128, rel=1e-3)
-    assert values["cells_checked"] == 384
+    assert values["leak_ungated_per_cell_pa"] == pytest.approx(10 / 128, rel=1e-3)
+    assert values["cells_checked"] == 256
 
 
-def test_gmin_share_takes_the_worst_half(tmp_path):
-    write_run(tmp_path, gmin_extra=0.09)
+def test_wrapped_vector_names_are_read(tmp_path):
+    write_run(tmp_path, wrap=True)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["cells_checked"] == 256
+
+
+# junction volts per held cell are 5 VDD + 3 VGND, and each footer share adds VGND
+GATED_VOLTS = 128 * (5 * SUPPLY + 3 * 0.5) + 16 * 0.5
+UNGATED_VOLTS = 128 * 5 * SUPPLY
+
+
+def test_gmin_share_of_the_gated_half(tmp_path):
+    write_run(tmp_path, low=10e-12, gated=4e-12, gmin=1e-15)
     values = printed(run_script(tmp_path).stdout)
-    # the ungated half gains 9% at ten times the gmin, so gmin carries 1% of it
-    assert values["gmin_share_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert values["gmin_share_pct"] == pytest.approx(100 * 1e-15 * GATED_VOLTS / 4e-12, rel=1e-3)
 
 
-def test_gmin_share_other_order(tmp_path):
-    # same currents with the gated half carrying the largest share
-    write_run(tmp_path, low=10e-12, gated=1e-12, bypass=10e-12, gmin_extra=0.0)
-    text = (tmp_path / "hold_gmin.txt").read_text().splitlines()
-    text[1] = f"i(vgated) = {-1e-12 * 1.18:.7e}"
-    (tmp_path / "hold_gmin.txt").write_text("\n".join(text) + "\n")
+def test_gmin_share_of_the_ungated_half(tmp_path):
+    write_run(tmp_path, low=10e-12, gated=100e-12, gmin=1e-15)
     values = printed(run_script(tmp_path).stdout)
-    assert values["gmin_share_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert values["gmin_share_pct"] == pytest.approx(100 * 1e-15 * UNGATED_VOLTS / 10e-12, rel=1e-3)
+
+
+def test_gmin_share_scales_with_gmin(tmp_path):
+    write_run(tmp_path, gmin=1e-18)
+    small = printed(run_script(tmp_path).stdout)["gmin_share_pct"]
+    write_run(tmp_path, gmin=2e-18)
+    assert printed(run_script(tmp_path).stdout)["gmin_share_pct"] == pytest.approx(2 * small, rel=1e-3)
 
 
 def test_gated_above_bypassed_gives_a_negative_cut(tmp_path):
-    write_run(tmp_path, low=10e-12, gated=20e-12, bypass=10e-12)
+    write_run(tmp_path, low=10e-12, gated=20e-12)
     values = printed(run_script(tmp_path).stdout)
     assert values["cut_pct"] == pytest.approx(-50.0, abs=0.01)
 
@@ -130,7 +127,7 @@ def test_flipped_cell_fails(tmp_path):
 
 
 def test_mid_rail_cell_fails(tmp_path):
-    write_run(tmp_path, weak=("xbypass", 0, 0))
+    write_run(tmp_path, weak=("xlow", 0, 0))
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "mid-rail" in result.stderr
@@ -151,37 +148,35 @@ def test_transient_operating_point_fails(tmp_path):
 
 def test_missing_cell_fails(tmp_path):
     write_run(tmp_path)
-    lines = (tmp_path / "hold_op.txt").read_text().splitlines()
-    kept = [line for line in lines if not line.startswith("xlow.xr5.x9.qb ")]
-    (tmp_path / "hold_op.txt").write_text("\n".join(kept) + "\n")
+    lines = (tmp_path / "hold_start.txt").read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("xlow.xr5.x9.qb")
+    kept = [" ".join(field for index, field in enumerate(line.split()) if index != column) for line in lines]
+    (tmp_path / "hold_start.txt").write_text("\n".join(kept) + "\n")
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "missing" in result.stderr
 
 
-def test_butterfly_split_gives_known_hold_square(tmp_path):
+def test_garbled_start_fails(tmp_path):
     write_run(tmp_path)
-    assert run_script(tmp_path).returncode == 0
-    snm = subprocess.run(
-        [sys.executable, os.path.join(ROOT, "benches", "snm.py"), "--folder", str(tmp_path),
-         "--prefix", "hold", "--name", "hold_snm_mv"],
-        capture_output=True, text=True,
-    )
-    assert snm.returncode == 0, snm.stderr
-    # both inverters swing from 0.5 V to 1.8 V and trip at 0.9 V, so the square is 0.4 V
-    assert printed(snm.stdout)["hold_snm_mv"] == pytest.approx(400, abs=12)
-
-
-def test_garbled_butterfly_fails(tmp_path):
-    write_run(tmp_path)
-    with open(tmp_path / "hold_butterfly.txt", "a") as handle:
-        handle.write("4.0e-06 1 0 nan 1.8\n")
+    lines = (tmp_path / "hold_start.txt").read_text().splitlines()
+    lines[1] = lines[1].replace("e+00", "e+0#", 1)
+    (tmp_path / "hold_start.txt").write_text("\n".join(lines) + "\n")
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "garbled" in result.stderr
 
 
-@pytest.mark.parametrize("name", ["hold_op.txt", "hold_tran.txt", "hold_gmin.txt", "run.log", "hold_butterfly.txt"])
+def test_short_start_row_fails(tmp_path):
+    write_run(tmp_path)
+    lines = (tmp_path / "hold_start.txt").read_text().splitlines()
+    lines[1] = " ".join(lines[1].split()[:-1])
+    (tmp_path / "hold_start.txt").write_text("\n".join(lines) + "\n")
+    assert run_script(tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("name", ["hold_start.txt", "hold_tran.txt", "hold_gmin.txt", "run.log"])
 def test_missing_file_fails(tmp_path, name):
     write_run(tmp_path)
     (tmp_path / name).unlink()
@@ -203,4 +198,4 @@ def test_missing_current_fails(tmp_path):
     shutil.copy(os.path.join(CASES, "leakage_short_tran.txt"), tmp_path / "hold_tran.txt")
     result = run_script(tmp_path)
     assert result.returncode != 0
-    assert "current_bypass" in result.stderr
+    assert "current_gated" in result.stderr

@@ -144,3 +144,67 @@ def test_no_folder_fails():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
     assert result.returncode != 0
+
+
+# cell states at the hold operating point
+
+def write_cells(path, supply, ground, states):
+    """A column of cells as ngspice prints them, Q high where the state is 1."""
+    lines = [f"v(vdd) = {supply:.7e}", f"v(vgnd) = {ground:.7e}"]
+    for row, state in enumerate(states):
+        high, low = (supply, ground) if state else (ground, supply)
+        lines += [f"v(x{row}.q) = {high:.7e}", f"v(x{row}.qb) = {low:.7e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def checkerboard_states(rows=8):
+    return [1 - row % 2 for row in range(rows)]
+
+
+def test_held_checkerboard_passes(tmp_path):
+    write_cells(tmp_path / "cells.txt", 1.8, 0.35, checkerboard_states())
+    count, ground = snm.check_cells(str(tmp_path / "cells.txt"))
+    assert count == 8
+    assert ground == pytest.approx(0.35)
+
+
+def test_flipped_cell_fails(tmp_path):
+    states = checkerboard_states()
+    states[5] = 1 - states[5]
+    write_cells(tmp_path / "cells.txt", 1.8, 0.35, states)
+    with pytest.raises(snm.CurveError, match="row 5: flipped"):
+        snm.check_cells(str(tmp_path / "cells.txt"))
+
+
+def test_collapsed_column_fails(tmp_path):
+    # the state that gmin stepping found once: VGND near VDD and every cell near mid-rail
+    lines = ["v(vdd) = 1.8", "v(vgnd) = 1.38"]
+    for row in range(8):
+        lines += [f"v(x{row}.q) = {1.60 + 0.01 * row}", f"v(x{row}.qb) = {1.60 - 0.01 * (row % 2)}"]
+    (tmp_path / "cells.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(snm.CurveError, match="lost their state"):
+        snm.check_cells(str(tmp_path / "cells.txt"))
+
+
+def test_cells_without_ground_fail(tmp_path):
+    (tmp_path / "cells.txt").write_text("v(vdd) = 1.8\nv(x0.q) = 1.8\nv(x0.qb) = 0\n")
+    with pytest.raises(snm.CurveError, match="no value for v\\(vgnd\\)"):
+        snm.check_cells(str(tmp_path / "cells.txt"))
+
+
+def test_garbled_cells_fail(tmp_path):
+    (tmp_path / "cells.txt").write_text("v(vdd) = 1.8\nv(vgnd) = 0.3x\n")
+    with pytest.raises(snm.CurveError, match="garbled"):
+        snm.check_cells(str(tmp_path / "cells.txt"))
+
+
+def test_script_checks_cells_before_the_butterfly(tmp_path):
+    states = checkerboard_states()
+    states[0] = 0
+    write_cells(tmp_path / "hold_cells.txt", 1.8, 0.35, states)
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\n")
+    write_curve(tmp_path / "hold_right.txt", linear_inverter(0.3, 1.0), "v(x0.qb)")
+    write_curve(tmp_path / "hold_left.txt", linear_inverter(0.3, 1.0), "v(x0.q)")
+    result = run_script(tmp_path, "--prefix", "hold", "--name", "hold_snm_mv", "--cells", "hold_cells.txt")
+    assert result.returncode != 0
+    assert "hold_snm_mv" not in result.stdout
