@@ -50,6 +50,8 @@ def read_curve(path):
 
 
 CELL_NODE = re.compile(r"^v\(x(\d+)\.(q|qb)\)$")
+HALF_NODE = re.compile(r"^v\(xr(\d+)\.x(\d+)\.(q|qb)\)$")
+MEASURED_NODE = re.compile(r"^v\(xm\.(q|qb)\)$")
 
 
 def read_values(path):
@@ -80,8 +82,21 @@ def check_log(path):
             raise CurveError("the operating point failed and ngspice fell back to a transient one")
 
 
+def cell_nodes(values):
+    """Cell nodes by (row, column, side): x<row> of a column, xr<row>.x<column> of a half, xm at row 0 column 0."""
+    nodes = {}
+    for name, value in values.items():
+        if match := CELL_NODE.match(name):
+            nodes[(int(match.group(1)), 0, match.group(2))] = value
+        elif match := HALF_NODE.match(name):
+            nodes[(int(match.group(1)), int(match.group(2)), match.group(3))] = value
+        elif match := MEASURED_NODE.match(name):
+            nodes[(0, 0, match.group(1))] = value
+    return nodes
+
+
 def check_cells(path):
-    """Cells x0, x1, ... of a column hold the checkerboard, Q high in even rows.
+    """Cells hold the checkerboard, Q high where row plus column is even.
 
     Returns the number of cells checked and the ground found.
     """
@@ -95,30 +110,27 @@ def check_cells(path):
     if swing <= 0:
         raise CurveError(f"{path}: VGND {ground:g} V is not below VDD {supply:g} V")
 
-    nodes = {}
-    for name, value in values.items():
-        match = CELL_NODE.match(name)
-        if match:
-            nodes[(int(match.group(1)), match.group(2))] = value
-    rows = sorted({row for row, _ in nodes})
-    if not rows:
+    nodes = cell_nodes(values)
+    cells = sorted({(row, column) for row, column, _ in nodes})
+    if not cells:
         raise CurveError(f"{path}: no cell nodes")
 
     problems = []
-    for row in rows:
-        if (row, "q") not in nodes or (row, "qb") not in nodes:
-            problems.append(f"row {row}: node missing")
+    for row, column in cells:
+        where = f"row {row} column {column}"
+        if (row, column, "q") not in nodes or (row, column, "qb") not in nodes:
+            problems.append(f"{where}: node missing")
             continue
-        split = nodes[(row, "q")] - nodes[(row, "qb")]
-        if row % 2:
+        split = nodes[(row, column, "q")] - nodes[(row, column, "qb")]
+        if (row + column) % 2:
             split = -split
         if split < 0:
-            problems.append(f"row {row}: flipped ({split:.3f} V)")
+            problems.append(f"{where}: flipped ({split:.3f} V)")
         elif split < 0.5 * swing:
-            problems.append(f"row {row}: near mid-rail ({split:.3f} V)")
+            problems.append(f"{where}: near mid-rail ({split:.3f} V)")
     if problems:
-        raise CurveError("cells lost their state: " + ", ".join(problems))
-    return len(rows), ground
+        raise CurveError(f"{len(problems)} cells lost their state: " + ", ".join(problems[:8]))
+    return len(cells), ground
 
 
 def lobes(right, left):

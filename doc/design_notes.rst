@@ -59,16 +59,29 @@ The first whole-macro run drew 378 uA from VDD at its operating point. Every bit
 at its metastable point, because nothing sets a symmetric latch before the transient. Each
 whole-macro stimulus now sets a power-up state on every cell with .ic.
 
-Hold operating point by gmin stepping
--------------------------------------
+Hold SNM bench
+--------------
 
-The first hold_snm runs at tt, 30 mismatch samples at 27 C and 30 at -40 C, lost 6 of the 60: in
-each, the cell states printed at the operating point were all near mid-rail with VGND at 1.38 V.
-Their logs show that Newton did not converge within the default 100 iterations at an absolute
-tolerance of 1e-17 A, and ngspice went on by dynamic gmin stepping, which drops the nodesets and
-found the collapsed solution. With itl1 = 2000 the same samples converge by Newton alone in a few
-thousand iterations, to VGND of 347 mV (27 C) and 365 mV (-40 C) with every cell in its state.
-hold_snm and hold_leakage now set itl1 = 2000, and both scripts refuse a run whose printed cell
+The first hold_snm bench was one column of the gated half, eight cells on one footer share,
+taken to settle at the VGND of the whole half. Its runs at tt, 30 mismatch samples at 27 C and 30
+at -40 C, lost 6 of the 60: Newton did not converge within the default 100 iterations at an
+absolute tolerance of 1e-17 A, ngspice went on by dynamic gmin stepping, which drops the
+nodesets, and landed with VGND at 1.38 V and every cell near mid-rail. With itl1 = 2000 they
+converged. At fs_hot the same column then gave a mean minus 3 sigma of -66 mV, with VGND spread
+from 299 to 1176 mV (sigma 240 mV), because the mismatch of one share and eight cells is not
+averaged over the 16 shares and 128 cells that really share VGND. The bench now holds the whole
+gated half, with the measured cell among its 128, and the same fs_hot samples spread VGND from
+484 to 743 mV (sigma 68.5 mV), for a mean minus 3 sigma of 250 mV.
+
+Two more faults met on the way. A dc sweep takes about 14 Newton iterations a point in the
+hspice compatibility mode that sign-off sets, against about 3 without it, so with the half in the
+matrix one sample took over 3 minutes. The sweeps are now transient ramps of 100 us with the
+half pinned at its VGND, 2.5 iterations a point and 5 s a sample, within 1.5 mV of the dc sweep.
+And at -40 C every sample of ss_cold and sf at -40 C left most cells at mid-rail, with VGND at 0.8
+to 1.3 V. The 1e12 ohm resistors of the forcing and pinning sources, open for the operating
+point, drew 1 to 2 pA from the measured cell, more than the whole half leaks at -40 C. At 1e18 ohm
+VGND comes to 683 to 705 mV at ss_cold, against 671 mV in hold_leakage, with every cell held.
+hold_snm and hold_leakage set itl1 = 2000, and both scripts refuse a run whose printed cell
 states are not the checkerboard.
 
 Settled hold at ss_cold
@@ -141,8 +154,13 @@ The first full run gave a bitline_ratio of 0.354 at sf_hot against 0.93 to 1.01 
 corners. With the default tolerances ngspice stepped 200 ps across the wordline rise, longer than
 the 70 to 200 ps from the wordline at a tenth of VDD to a 100 mV split, so both measures were
 interpolated across one step. read_path and write_path now carry time-step marks, pulse sources
-with a corner every 25 ps over the measured edges of their slots, and the same read at sf_hot
-gives 1.009. The access time moved from 3.496 to 3.437 ns with them.
+with a corner every 25 ps over the measured edges of their slots, from the predecode to Q on a
+read and from the data at the write driver to the end of precharge on a write. With marks over
+the wordline and split alone the read at sf_hot gave a bitline_ratio of 1.009. The access time
+at ss_cold read 4.153 ns with no marks, 3.781 ns with marks from 1.0 to 3.0 ns after edge 0, and
+3.648 ns with the marks from 0.4 to 4.5 ns that the bench now has. A run of the last with marks
+every 10 ps and reltol = 2e-4 gave 3.647 ns, a bitline_ratio of 1.004 against 1.010 and a
+gated_ratio of 1.0005 against 1.0006, so the figures no longer depend on the step.
 
 Memory of whole-macro runs
 --------------------------

@@ -115,9 +115,11 @@ of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part i
      - hold_pattern_settled starts the array in the checkerboard, turns the footer off until
        VGND has settled (10 s of hold), wakes and reads the gated rows first, at every corner and
        at sf, 1.62 V, -40 C. The hold SNM (30 samples) is taken at the VGND of the hold
-       operating point at every corner and at sf, 1.62 V, -40 C.
+       operating point of the whole gated half at every corner and at sf, 1.62 V, -40 C. In
+       this kit the leaky pull-ups are at fs, so fs at -40 C is the harder crossing, and it
+       stays open.
      - hold_pattern_settled, hold_pattern_settled_cold_skewed, hold_snm and
-       hold_snm_cold_skewed rows
+       hold_snm_cold_skewed rows; fs at -40 C is an item of the pending list
    * - R14
      - serious
      - Nothing holds the routed controller to the matched-delay margin. The flow reports setup

@@ -172,7 +172,7 @@ def test_flipped_cell_fails(tmp_path):
     states = checkerboard_states()
     states[5] = 1 - states[5]
     write_cells(tmp_path / "cells.txt", 1.8, 0.35, states)
-    with pytest.raises(snm.CurveError, match="row 5: flipped"):
+    with pytest.raises(snm.CurveError, match="row 5 column 0: flipped"):
         snm.check_cells(str(tmp_path / "cells.txt"))
 
 
@@ -208,3 +208,31 @@ def test_script_checks_cells_before_the_butterfly(tmp_path):
     result = run_script(tmp_path, "--prefix", "hold", "--name", "hold_snm_mv", "--cells", "hold_cells.txt")
     assert result.returncode != 0
     assert "hold_snm_mv" not in result.stdout
+
+
+def write_half(path, supply, ground, flipped=()):
+    """The gated half as the hold deck prints it: xm at row 0 column 0, then xr<row>.x<column>."""
+    lines = [f"v(vdd) = {supply:.7e}", f"v(vgnd) = {ground:.7e}"]
+    for row in range(8):
+        for column in range(16):
+            high = (row + column) % 2 == 0
+            if (row, column) in flipped:
+                high = not high
+            q, qb = (supply, ground) if high else (ground, supply)
+            name = "xm" if (row, column) == (0, 0) else f"xr{row}.x{column}"
+            lines += [f"v({name}.q) = {q:.7e}", f"v({name}.qb) = {qb:.7e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_held_half_passes(tmp_path):
+    write_half(tmp_path / "cells.txt", 1.62, 0.5)
+    count, ground = snm.check_cells(str(tmp_path / "cells.txt"))
+    assert count == 128
+    assert ground == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("cell", [(3, 5), (0, 0)])
+def test_flipped_cell_of_the_half_fails(tmp_path, cell):
+    write_half(tmp_path / "cells.txt", 1.62, 0.5, flipped={cell})
+    with pytest.raises(snm.CurveError, match=f"row {cell[0]} column {cell[1]}: flipped"):
+        snm.check_cells(str(tmp_path / "cells.txt"))
