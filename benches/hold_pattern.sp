@@ -13,6 +13,7 @@ XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q
 * only the measured nodes, so eight runs at once fit in memory
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .save v(xk.xcore.wlf0) v(xk.xcore.wlf1) v(xk.xcore.wlf2) v(xk.xcore.wlf3) v(xk.xcore.wlf4) v(xk.xcore.wlf5) v(xk.xcore.wlf6) v(xk.xcore.wlf7) v(xk.xcore.wlf8) v(xk.xcore.wlf9) v(xk.xcore.wlf10) v(xk.xcore.wlf11) v(xk.xcore.wlf12) v(xk.xcore.wlf13) v(xk.xcore.wlf14) v(xk.xcore.wlf15)
+.save v(xk.xcore.vgnd)
 
 .control
 run
