@@ -147,6 +147,42 @@ took 38 s instead of 95 s, so the 256 cells cost about 60% of the load. Each kit
 internal drain, source and body nodes (15,949 equations in all), and Newton takes about six
 iterations a time point, as ngspice has no predictor.
 
+In the CI run of a clean clone of the commit that saves VGND in hold_pattern, with eight runs at
+once on 8 cores, each whole-macro run took the wall time below, one thread each and with ngspice's
+own time almost all of it. The whole CI run, pytest and sign-off together, took 26.9 minutes of
+wall time and 185 minutes of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+   * - rw_pattern
+     - 5
+     - 4.8 to 5.7 (tt 5.5)
+   * - hold_pattern
+     - 10
+     - 6.2 to 6.9
+   * - hold_pattern_settled
+     - 6
+     - 2.6 to 5.4 (5.4 at sf, -40 C)
+   * - read_path
+     - 5
+     - 1.6 to 1.9
+   * - write_path
+     - 6
+     - 1.2 to 2.1
+   * - power
+     - 1
+     - 2.0
+
+rw_pattern, hold_pattern and the settled hold at sf, -40 C stay above 5 minutes a run. Three changes were tried on the first
+245 ns of rw_pattern (the table above): a relative tolerance of 5e-3 took 17% fewer time points
+and read every word, a node tolerance of 1e-4 or 1e-3 V bypassed no more devices, and a largest
+step of 2 ns gave the same step count. In the first full run, before the decks saved only their
+measured nodes and with other runs beside it, the tt run of rw_pattern took 9.2 minutes.
+
 Time steps across the bitline split
 -----------------------------------
 

@@ -49,20 +49,30 @@ answers in that first slot.
 
 ## Results
 
-Figures are from the schematic (hand-written cells, estimated wire loads, the controller as kit
-transistor cells), from `signoff sim signoff/karso.toml BENCH --corner tt` runs of the benches
-named. The column has no layout yet, so no figure comes from an extracted column.
+Every figure below comes from the schematic: hand-written cells, estimated wire loads and the
+controller as kit transistor cells. None comes from an extracted column, because the column has
+no layout yet. The figures are those of `signoff run signoff/karso.toml` in the CI run of a clean
+clone, at the typical corner and at the corner where each row is worst.
 
-| Figure | Limit | Typical | Bench |
-|---|---|---|---|
-| words written and read back | 32 | 32 | rw_pattern |
-| read access, clock edge to Q | at most 6 ns | 3.36 ns | read_path |
-| bitline split at SAE | at least 100 mV | 1681 mV | read_path |
-| gated over ungated access, cell-limited | at most 1.10 | 0.998 | read_path |
-| average power, 50 MHz, alternating read and write | at most 250 uW | 228 uW (controller 69 uW) | power |
+| Figure | Limit | Typical | Worst corner | Bench |
+|---|---|---|---|---|
+| words written and read back | 32 | 32 | 32 at every corner | rw_pattern |
+| words held 1 us with the clock stopped, woken and read, checkerboard and inverse | 32 | 32 | 32 at every corner | hold_pattern |
+| words read after a 10 s hold with VGND settled | 17 | 17 | 17 at every corner and at sf, -40 C | hold_pattern_settled |
+| read access, clock edge to Q | at most 6 ns | 3.21 ns | 3.65 ns (ss_cold) | read_path |
+| bitline split at SAE | at least 100 mV | 1806 mV | 1615 mV (sf_hot) | read_path |
+| gated over ungated access, cell-limited | at most 1.10 | 1.001 | 1.001 (fs_hot) | read_path |
+| gated over ungated bitline development | at most 1.10 | 1.003 | 1.010 (ss_cold) | read_path |
+| write of a gated cell, wordline rise to cell written | at most 2 ns at ss_cold | 0.068 ns | 0.102 ns (ss_cold) | write_path |
+| array hold leakage cut | at least 30% | 48.7% | 7.7% (fs_hot), not met | hold_leakage |
+| read SNM, mean minus 3 sigma of 30 samples | at least 60 mV | 318 mV | 201 mV (sf_hot) | read_snm |
+| hold SNM at the hold VGND, mean minus 3 sigma of 30 samples | at least 100 mV | 520 mV | 236 mV (ss_cold) | hold_snm |
+| average power, 50 MHz, alternating read and write | at most 250 uW | 188 uW (controller 70 uW) | | power |
 
-The full table over corners is written by `signoff run` to `build/signoff/karso/spec/table.md`.
-Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their figures.
+The hold leakage cut is not met at fs_hot, where the off pull-ups and the junctions at VDD leak
+about as much with the footer off as on VSS. The full table over corners is written by
+`signoff run` to `build/signoff/karso/spec/table.md`. Rows not met yet, and parts not built yet,
+are listed in `signoff/pending` with their figures.
 
 ## Use
 
@@ -73,7 +83,7 @@ make run     # the main job: writes and reads the 32-word pattern at the typical
 make test    # the tests: pytest, then signoff run on each configuration in signoff/
 ```
 
-`make test` takes about half an hour on 8 cores.
+`make test` takes about 27 minutes on 8 cores, most of it in the 33 whole-macro runs.
 
 ## Tools
 
