@@ -150,7 +150,9 @@ iterations a time point, as ngspice has no predictor.
 In the CI run of a clean clone of the commit that saves VGND in hold_pattern, with eight runs at
 once on 8 cores, each whole-macro run took the wall time below, one thread each and with ngspice's
 own time almost all of it. The whole CI run, pytest and sign-off together, took 26.9 minutes of
-wall time and 185 minutes of CPU.
+wall time and 185 minutes of CPU. The CI run of the next commit, which changed only documents,
+took 30.3 minutes, its sign-off 29.5 minutes against 26.1, because the order in which the runs
+were started left a longer tail.
 
 .. list-table::
    :header-rows: 1
