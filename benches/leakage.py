@@ -6,6 +6,8 @@ import os
 import re
 import sys
 
+import readings
+
 HALVES = {"xlow": "ungated", "xgated": "gated"}
 ROWS = 8
 COLUMNS = 16
@@ -19,22 +21,7 @@ class LeakageError(Exception):
 
 
 def read_values(path):
-    """Lines of the form 'name = number' as a dict, names in lower case."""
-    if not os.path.isfile(path):
-        raise LeakageError(f"{path}: missing")
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            name, equals, text = line.partition("=")
-            try:
-                value = float(text)
-            except ValueError:
-                raise LeakageError(f"{path}:{number}: garbled line: {line.strip()}")
-            if not equals or not math.isfinite(value):
-                raise LeakageError(f"{path}:{number}: garbled line: {line.strip()}")
-            values[name.strip().lower()] = value
+    values = readings.read_values(path, LeakageError)
     if not values:
         raise LeakageError(f"{path}: empty")
     return values
@@ -166,7 +153,7 @@ def figures(start, transient, gmin):
         "leak_ungated_per_cell_pa": 1e12 * currents["low"] / cells,
         "leak_gated_per_cell_pa": 1e12 * currents["gated"] / cells,
         "gmin_share_pct": 100 * max(shares),
-    }, supply, start_vgnd
+    }
 
 
 def main(argv=None):
@@ -191,7 +178,7 @@ def main(argv=None):
             for problem in problems[:20]:
                 print(f"leakage: {problem}", file=sys.stderr)
             raise LeakageError(f"{len(problems)} of {ROWS * COLUMNS * len(HALVES)} cells lost their state")
-        results, _, _ = figures(start, transient, gmin)
+        results = figures(start, transient, gmin)
     except LeakageError as error:
         print(f"leakage: {error}", file=sys.stderr)
         return 1

@@ -14,6 +14,8 @@ import sys
 
 import numpy as np
 
+import readings
+
 
 class CurveError(Exception):
     pass
@@ -54,26 +56,6 @@ HALF_NODE = re.compile(r"^v\(xr(\d+)\.x(\d+)\.(q|qb)\)$")
 MEASURED_NODE = re.compile(r"^v\(xm\.(q|qb)\)$")
 
 
-def read_values(path):
-    """Lines of the form 'name = number' as a dict, names in lower case."""
-    if not os.path.isfile(path):
-        raise CurveError(f"{path}: missing")
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            name, equals, text = line.partition("=")
-            try:
-                value = float(text)
-            except ValueError:
-                raise CurveError(f"{path}:{number}: garbled line: {line.strip()}")
-            if not equals or not math.isfinite(value):
-                raise CurveError(f"{path}:{number}: garbled line: {line.strip()}")
-            values[name.strip().lower()] = value
-    return values
-
-
 def check_log(path):
     if not os.path.isfile(path):
         raise CurveError(f"{path}: missing")
@@ -100,7 +82,7 @@ def check_cells(path):
 
     Returns the number of cells checked and the ground found.
     """
-    values = read_values(path)
+    values = readings.read_values(path, CurveError)
     for name in ("v(vdd)", "v(vgnd)"):
         if name not in values:
             raise CurveError(f"{path}: no value for {name}")
