@@ -152,7 +152,8 @@ once on 8 cores, each whole-macro run took the wall time below, one thread each 
 own time almost all of it. The whole CI run, pytest and sign-off together, took 26.9 minutes of
 wall time and 185 minutes of CPU. The CI run of the next commit, which changed only documents,
 took 30.3 minutes, its sign-off 29.5 minutes against 26.1, because the order in which the runs
-were started left a longer tail.
+were started left a longer tail. A third, after the leakage and SNM scripts came to share their
+reader, took 34.8 minutes, its sign-off 34.0.
 
 .. list-table::
    :header-rows: 1

@@ -89,7 +89,7 @@ of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part i
      - CI time of sixteen whole-macro runs of about 3,000 transistors with a 400 MHz clock.
      - The slower clock of R1. One rw_pattern run at typical is timed and the bench plan is set
        from it.
-     - CPU times in the design notes. Two CI runs took 26.9 and 30.3 minutes on 8 cores. hold_pattern
+     - CPU times in the design notes. Three CI runs took 26.9, 30.3 and 34.8 minutes on 8 cores. hold_pattern
        takes 6.2 to 6.9 minutes a run and rw_pattern up to 5.7, which is an item of the
        pending list.
    * - R10

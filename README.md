@@ -83,7 +83,7 @@ make run     # the main job: writes and reads the 32-word pattern at the typical
 make test    # the tests: pytest, then signoff run on each configuration in signoff/
 ```
 
-`make test` takes 27 to 31 minutes on 8 cores, most of it in the 33 whole-macro runs.
+`make test` takes 27 to 35 minutes on 8 cores, most of it in the 33 whole-macro runs.
 
 ## Tools
 
