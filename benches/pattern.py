@@ -30,7 +30,7 @@ class Sequence:
     name: str
     slots: list = field(default_factory=list)
     inverted_data: bool = False  # data bits follow the deck's inverse parameter
-    macro: str = "xk.xcore."  # path of the array in the deck, for the power-up state of the cells
+    macro: str = "xk.xcore.xarray."  # path of the array in the deck, for the power-up state of the cells
     max_step_ns: float = 1.0
     preset: bool = False  # cells start in the checkerboard instead of being written
     fine: tuple = ()  # (slot, from, to) in ns after the slot's edge 0, stepped at most MARK_NS apart
@@ -105,7 +105,7 @@ def power():
         address = (7 * step + 3) % WORDS
         kind = "write" if step % 2 == 0 else "read"
         slots.append(Slot(kind, address, 0x55 if step % 4 < 2 else 0xAA))
-    return Sequence("power", slots, macro="xcore.")
+    return Sequence("power", slots, macro="xcore.xarray.")
 
 
 def hold_pattern_settled(hold_ns=1e10):

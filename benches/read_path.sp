@@ -9,7 +9,7 @@ XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q
 
 * only the measured nodes, so eight runs at once fit in memory
 .save v(vdd) v(clk) v(q7) v(xk.xcore.sae) v(xk.xcore.wlf0) v(xk.xcore.wlf15) v(xk.xcore.dl7) v(xk.xcore.dlb7)
-.save v(xk.xcore.xdec.plb1) v(xk.xcore.xdec.plb3) v(xk.xcore.xdec.phb0) v(xk.xcore.xdec.phb3) v(xk.xcore.xdec.wlenb)
+.save v(xk.xcore.xper.xdec.plb1) v(xk.xcore.xper.xdec.plb3) v(xk.xcore.xper.xdec.phb0) v(xk.xcore.xper.xdec.phb3) v(xk.xcore.xper.xdec.wlenb)
 
 * bitline development is taken from the wordline at 10% of VDD at the far cell, because the split
 * reaches 100 mV within tens of picoseconds of the cell turning on
@@ -36,11 +36,11 @@ meas tran split100_g when split=0.1 rise=1 td=129n
 meas tran split_g find split when v(xk.xcore.sae)=$&half rise=1 td=129n
 
 * decoder race in slot 6, row 1 to row 15: the enable must fall after both predecodes have moved
-meas tran plb1_g when v(xk.xcore.xdec.plb1)=$&half rise=1 td=129n
-meas tran plb3_g when v(xk.xcore.xdec.plb3)=$&half fall=1 td=129n
-meas tran phb0_g when v(xk.xcore.xdec.phb0)=$&half rise=1 td=129n
-meas tran phb3_g when v(xk.xcore.xdec.phb3)=$&half fall=1 td=129n
-meas tran wlenb_g when v(xk.xcore.xdec.wlenb)=$&half fall=1 td=129n
+meas tran plb1_g when v(xk.xcore.xper.xdec.plb1)=$&half rise=1 td=129n
+meas tran plb3_g when v(xk.xcore.xper.xdec.plb3)=$&half fall=1 td=129n
+meas tran phb0_g when v(xk.xcore.xper.xdec.phb0)=$&half rise=1 td=129n
+meas tran phb3_g when v(xk.xcore.xper.xdec.phb3)=$&half fall=1 td=129n
+meas tran wlenb_g when v(xk.xcore.xper.xdec.wlenb)=$&half fall=1 td=129n
 
 let access_u = q_u - clk_u
 let access_g = q_g - clk_g
