@@ -1,4 +1,5 @@
 PYTHON ?= python3
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -6,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CTRL_SPICE := build/ctrl/karso_ctrl.spice
 STIMULUS := $(patsubst %,benches/stim/%.spice,rw_pattern hold_pattern hold_pattern_settled read_path write_path power)
 
-.PHONY: all setup build ctrl sizing stimulus run test signoff clean
+.PHONY: all setup build ctrl sizing stimulus run test checks signoff clean
 
 all: build
 
@@ -40,10 +41,18 @@ benches/stim/%.spice: benches/pattern.py
 run: build
 	$(SIGNOFF) sim signoff/karso.toml rw_pattern --corner tt
 
-test: build
+# the tests, then the CPU and wall time of everything make test ran, build included
+test:
+	@start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory checks || status=$$?; \
+	mkdir -p build; times > build/test_times.txt; \
+	$(PYTHON) scripts/test_time.py build/test_times.txt $$start $$(date +%s); \
+	exit $$status
+
+checks: build
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
-	@echo "== open items (signoff/pending)"; cat signoff/pending
+	@status=0; for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 signoff: build
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done

@@ -49,9 +49,11 @@ XF16 vgnd awake vss footer_share
 * forcing of the measured cell
 * the control block closes one resistor per sweep, so both halves of the
 * butterfly come from the same six devices and the same mismatch draw
-VQ force_q 0 0
+* the sweeps are 1 us transient ramps, because a dc sweep in the hspice mode of sign-off takes
+* about 14 iterations a point; the ramp's coupling current is some nA against the read current
+VQ force_q 0 PWL(0 0 1u {vdd})
 RQ force_q xcell.q 1e12
-VQB force_qb 0 0
+VQB force_qb 0 PWL(0 0 1u {vdd})
 RQB force_qb xcell.qb 1e12
 
 * cell states, one read current each
@@ -73,7 +75,6 @@ option numdgt=7
 op
 let vgnd_read_mv = 1000 * v(vgnd)
 echo "vgnd_read_mv = $&vgnd_read_mv"
-set full = "$&v(vdd)"
 let half = v(vdd) / 2
 let wrong = 0
 foreach node x1.q x3.q x5.q x7.q x9.q x11.q x13.q x15.q xcell.q x2.qb x4.qb x6.qb x8.qb x10.qb x12.qb x14.qb
@@ -83,13 +84,17 @@ echo "read_row_flipped = $&wrong"
 
 * right inverter, Q forced
 alter RQ 1e-3
-dc VQ 0 $full 2m
+tran 2n 1u 0 2n
+let forced = v(force_q)
+setscale forced
 wrdata read_right.txt v(xcell.qb)
 
 * left inverter, QB forced
 alter RQ 1e12
 alter RQB 1e-3
-dc VQB 0 $full 2m
+tran 2n 1u 0 2n
+let forced = v(force_qb)
+setscale forced
 wrdata read_left.txt v(xcell.q)
 .endc
 .end
