@@ -34,6 +34,7 @@ class Sequence:
     max_step_ns: float = 1.0
     preset: bool = False  # cells start in the checkerboard instead of being written
     fine: tuple = ()  # (slot, from, to) in ns after the slot's edge 0, stepped at most MARK_NS apart
+    sliced_rows: tuple = ()  # rows held by the columns outside the far bit pair, where the deck slices them
 
     def edge0_ns(self, index):
         start = FIRST_EDGE_NS
@@ -85,17 +86,22 @@ def hold_pattern(hold_ns=1000.0):
     return Sequence("hold_pattern", slots, inverted_data=True, max_step_ns=max(1.0, hold_ns / 50))
 
 
+# rows of the sliced columns in the path benches' array, and the far bit pair, which is whole
+PATH_ROWS = (0, 1, 15)
+FAR_COLUMNS = (14, 15)
+
+
 def read_path():
     """Far column reads of the same data from an ungated row (word 0) and a gated row (word 30), each changing Q."""
     slots = [Slot("write", 0, 0xFF), Slot("write", 30, 0xFF), Slot("write", 2, 0x00),
              Slot("read", 2, 0x00), Slot("read", 0, 0xFF), Slot("read", 2, 0x00), Slot("read", 30, 0xFF)]
-    return Sequence("read_path", slots, fine=((4, 0.4, 4.5), (6, 0.4, 4.5)))
+    return Sequence("read_path", slots, fine=((4, 0.4, 4.5), (6, 0.4, 4.5)), sliced_rows=PATH_ROWS)
 
 
 def write_path():
     """Write that flips a gated cell of the far column, right after a write to the other column with other data."""
     slots = [Slot("write", 30, 0x00), Slot("write", 31, 0x00), Slot("write", 30, 0xFF), Slot("read", 30, 0xFF)]
-    return Sequence("write_path", slots, fine=((2, 0.2, 3.6), (2, 5.3, 8.0)))
+    return Sequence("write_path", slots, fine=((2, 0.2, 3.6), (2, 5.3, 8.0)), sliced_rows=PATH_ROWS)
 
 
 def power():
@@ -190,6 +196,8 @@ def stimulus(sequence):
     lines.append("")
     for column in range(16):
         for row in range(16):
+            if sequence.sliced_rows and column not in FAR_COLUMNS and row not in sequence.sliced_rows:
+                continue
             cell = f"{sequence.macro}xc{column}.xb{row}"
             if sequence.preset:
                 bit = (row + (column & 1)) & 1

@@ -1,9 +1,10 @@
 KARSO read_path, far column read from an ungated and a gated row
 .include ../cells/karso.spice
+.include path_array.spice
 .include karso_harness.spice
 .include stim/read_path.spice
 
-XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS karso
+XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS karso_path
 .param wire_r=1 wire_c=1
 .option klu bypass=1
 
@@ -11,8 +12,8 @@ XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q
 .save v(vdd) v(clk) v(q7) v(xk.xcore.sae) v(xk.xcore.wlf0) v(xk.xcore.wlf15) v(xk.xcore.dl7) v(xk.xcore.dlb7)
 .save v(xk.xcore.xper.xdec.plb1) v(xk.xcore.xper.xdec.plb3) v(xk.xcore.xper.xdec.phb0) v(xk.xcore.xper.xdec.phb3) v(xk.xcore.xper.xdec.wlenb)
 
-* bitline development is taken from the wordline at 10% of VDD at the far cell, because the split
-* reaches 100 mV within tens of picoseconds of the cell turning on
+* bitline development is taken from the wordline's 50% point at the far cell, where the access
+* device conducts, so a slow gated bitline is not hidden behind the wordline's own rise
 
 * ungated read of word 0 in slot 4, gated read of word 30 in slot 6, both reading 1 after a 0 at the far column
 .control
@@ -20,18 +21,17 @@ run
 let split = v(xk.xcore.dl7) - v(xk.xcore.dlb7)
 let half = v(vdd)[0] / 2
 let high = 0.9 * v(vdd)[0]
-let low = 0.1 * v(vdd)[0]
 meas tran clk_u when v(clk)=$&half rise=1 td=89n
 meas tran q_u when v(q7)=$&high rise=1 td=89n
 meas tran sae_u when v(xk.xcore.sae)=$&half rise=1 td=89n
-meas tran wl_u when v(xk.xcore.wlf0)=$&low rise=1 td=89n
+meas tran wl_u when v(xk.xcore.wlf0)=$&half rise=1 td=89n
 meas tran split100_u when split=0.1 rise=1 td=89n
 meas tran split_u find split when v(xk.xcore.sae)=$&half rise=1 td=89n
 
 meas tran clk_g when v(clk)=$&half rise=1 td=129n
 meas tran q_g when v(q7)=$&high rise=1 td=129n
 meas tran sae_g when v(xk.xcore.sae)=$&half rise=1 td=129n
-meas tran wl_g when v(xk.xcore.wlf15)=$&low rise=1 td=129n
+meas tran wl_g when v(xk.xcore.wlf15)=$&half rise=1 td=129n
 meas tran split100_g when split=0.1 rise=1 td=129n
 meas tran split_g find split when v(xk.xcore.sae)=$&half rise=1 td=129n
 

@@ -1,9 +1,10 @@
 KARSO write_path, gated cell of the far column flipped
 .include ../cells/karso.spice
+.include path_array.spice
 .include karso_harness.spice
 .include stim/write_path.spice
 
-XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS karso
+XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS karso_path
 .param wire_r=1 wire_c=1
 .option klu bypass=1
 
