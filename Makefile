@@ -1,5 +1,6 @@
 PYTHON ?= python3
 SHELL := /bin/bash
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -7,11 +8,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CTRL_SPICE := build/ctrl/karso_ctrl.spice
 STIMULUS := $(patsubst %,benches/stim/%.spice,rw_pattern hold_pattern hold_pattern_settled read_path write_path power)
 
-.PHONY: all setup build ctrl sizing stimulus run test checks signoff clean
+.PHONY: all setup build ctrl sizing layout stimulus run test checks signoff clean
 
 all: build
 
-build: setup ctrl sizing
+build: setup ctrl sizing layout
 
 # python packages that the scripts and tests import
 setup:
@@ -30,6 +31,12 @@ build/sizing/footer.json: sizing/*.py cells/bitcell.spice
 	mkdir -p build/sizing
 	$(PYTHON) sizing/kit_devices.py build/sizing/devices.json
 	$(PYTHON) sizing/footer.py build/sizing/devices.json --out $@
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.py cells/bitcell.spice cells/footer_share.spice cells/precharge.spice cells/mux_leg.spice cells/sense_amp.spice
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/column.py $@
 
 # committed stimulus, typed out again only when its generator changes
 stimulus: $(STIMULUS)

@@ -1,0 +1,68 @@
+import os
+import re
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import column  # noqa: E402
+
+
+def schematic_areas(path):
+    areas = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("X") and "sky130_fd_pr__" in line:
+                params = dict(re.findall(r"(\w+)=(\S+)", line))
+                areas[line.split()[0]] = tuple(
+                    float(params[key]) for key in ("ad", "as", "pd", "ps"))
+    return areas
+
+
+def drawn_areas(sizes):
+    layout, bitcell, cell = column.build_bitcell(sizes)
+    return {name: (ad, as_, pd, ps)
+            for name, ((ad, pd), (as_, ps)) in bitcell.junctions(cell).items()}
+
+
+def test_bitcell_schematic_matches_drawing():
+    drawn = drawn_areas(column.schematic())
+    written = schematic_areas(os.path.join(ROOT, "cells", "bitcell.spice"))
+    assert set(drawn) == set(written)
+    for name, values in drawn.items():
+        assert written[name] == pytest.approx(values, abs=1e-4), name
+
+
+def test_shared_contacts_are_halved():
+    sizes = column.schematic()
+    bitcell = column.Bitcell(sizes)
+    drawn = drawn_areas(sizes)
+
+    # the ground contact sits on the cell edge, 0.145 um from the pull-down gate
+    w_pd = sizes["bitcell"]["XNL"]["w"]
+    assert drawn["XNL"][1] == pytest.approx(w_pd * 0.145, abs=1e-6)
+    assert drawn["XNL"][3] == pytest.approx(w_pd + 2 * 0.145, abs=1e-6)
+
+    # the bitline drain runs from the access gate to the top edge
+    w_acc = sizes["bitcell"]["XAL"]["w"]
+    length = bitcell.height - bitcell.wordline - bitcell.l_acc
+    assert drawn["XAL"][0] == pytest.approx(w_acc * length, abs=1e-6)
+
+
+def test_drawing_follows_pull_up_length():
+    sizes = column.schematic()
+    for length in (0.35, 0.5):
+        for name in ("XPL", "XPR"):
+            sizes["bitcell"][name]["l"] = length
+        drawn = drawn_areas(sizes)
+        assert drawn["XPL"][0] == pytest.approx(0.42 * 0.29, abs=1e-6)
+        assert column.Bitcell(sizes).l_pu == length
+
+
+def test_garbled_netlist_fails(tmp_path):
+    path = tmp_path / "bitcell.spice"
+    path.write_text(".subckt bitcell BL BLB WL VDD VGND VSS\n"
+                    "XNL Q QB VGND VSS sky130_fd_pr__nfet_01v8 l=0.15\n.ends\n")
+    with pytest.raises(KeyError):
+        column.read_devices(path)
