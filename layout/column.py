@@ -105,15 +105,11 @@ class Canvas:
         else:
             self.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
 
-    def via(self, x, y, along="y"):
-        """met1 to met2, pads 0.085 past the cut along one axis and 0.055 across"""
+    def via(self, x, y):
+        """met1 to met2, met1 0.085 past the cut along x and met2 along y"""
         self.square("via", x, y, 0.15)
-        if along == "y":
-            self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-            self.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-        else:
-            self.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-            self.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
     def via2(self, x, y):
         self.square("via2", x, y, 0.2)
@@ -313,11 +309,525 @@ class Bitcell:
         }
 
 
-def format_areas(junctions):
-    lines = []
-    for name, ((ad, pd), (as_, ps)) in junctions.items():
-        lines.append(f"{name} ad={ad:.5f} as={as_:.5f} pd={pd:.3f} ps={ps:.3f}")
-    return lines
+
+# periphery rows
+
+PITCH = 0.56
+TRACK = 0.40
+FINGER_MAX = 1.4
+TAP = 0.41
+
+
+class Gate:
+    def __init__(self, net, width, device=None, drain=None, source=None):
+        self.net = net
+        self.width = snap(width)
+        self.device = device
+        self.drain = drain
+        self.source = source
+
+    def side(self, net):
+        return "d" if net == self.drain else "s"
+
+
+class Row:
+    """Transistors side by side with vertical gates. Source and drain strips rise on li to met1
+    tracks above the diffusion, gate pads drop to tracks below it.
+
+    An island alternates terminal nets and gates. A gate without a device is a shorted dummy,
+    its gate and both sides on one net.
+    """
+
+    def __init__(self, name, kind, length, islands, top, bottom):
+        self.name = name
+        self.kind = kind
+        self.length = length
+        self.islands = islands
+        self.top_levels = top
+        self.bottom_levels = bottom
+        self.gap = snap(max(GATE_CONTACT, (PITCH - length - CONTACT) / 2))
+        self.pad_space = POLY_LICON_DIFF if kind == "n" else POLY_LICON_PDIFF
+        self.height = max(gate.width for island in islands for gate in island[1::2])
+        self.supply = "VSS" if kind == "n" else "VDD"
+        nets = {net for island in islands for net in island[0::2]} | {self.supply}
+        gates = {gate.net for island in islands for gate in island[1::2]}
+        assert nets == {net for level in top for net in level}, name
+        assert gates == {net for level in bottom for net in level}, name
+
+    def island_width(self, island):
+        count = len(island) // 2
+        return 2 * (0.06 + CONTACT + self.gap) + count * self.length + (count - 1) * (
+            CONTACT + 2 * self.gap)
+
+    def place(self, y, centre):
+        """y is the bottom edge of the diffusion"""
+        self.y = snap(y)
+        widths = [self.island_width(island) for island in self.islands]
+        total = sum(widths) + 0.27 * (len(widths) - 1) + 2 * (TAP + 0.27)
+        x = centre - total / 2
+        self.x0, self.x1 = snap(x), snap(x + total)
+        self.tap_x = [snap(x), snap(x + total - TAP)]
+        x += TAP + 0.27
+        self.island_x = []
+        for width in widths:
+            self.island_x.append(snap(x))
+            x += width + 0.27
+        self.pad_y = snap(self.y - self.pad_space - 0.085)
+        self.track_y = {}
+        for level, nets in enumerate(self.top_levels):
+            for net in nets:
+                self.track_y["top", net] = snap(self.y + self.height + 0.23 + level * TRACK)
+        for level, nets in enumerate(self.bottom_levels):
+            for net in nets:
+                self.track_y["bottom", net] = snap(self.pad_y - level * TRACK)
+
+    def extent(self):
+        """bottom and top of the row around the diffusion's bottom edge"""
+        top = self.height + 0.23 + (len(self.top_levels) - 1) * TRACK + 0.13
+        bottom = -self.pad_space - 0.17 - 0.1
+        if len(self.bottom_levels) > 1:
+            bottom = -self.pad_space - 0.085 - (len(self.bottom_levels) - 1) * TRACK - 0.13
+        return bottom, top
+
+    @staticmethod
+    def contact_rows(height):
+        count = max(1, int((height - 0.12 + CONTACT) / (2 * CONTACT) + 1e-6))
+        span = (2 * count - 1) * CONTACT
+        return [(height - span) / 2 + 0.085 + k * 2 * CONTACT for k in range(count)]
+
+    def draw(self, canvas, tracks):
+        y0 = self.y
+        implant, other = ("nsdm", "psdm") if self.kind == "n" else ("psdm", "nsdm")
+        self.regions = []
+        pins = []
+        pads = []
+
+        for island, x in zip(self.islands, self.island_x):
+            nets, gates = island[0::2], island[1::2]
+            height = max(gate.width for gate in gates)
+            cursor = x
+            regions = []
+            for index, net in enumerate(nets):
+                end = index in (0, len(nets) - 1)
+                length = 0.06 + CONTACT + self.gap if end else CONTACT + 2 * self.gap
+                centre = cursor + (0.06 + 0.085 if index == 0 else self.gap + 0.085)
+                canvas.box("diff", cursor, y0, cursor + length, y0 + height)
+                regions.append({"net": net, "length": length, "height": height, "gates": []})
+                pins.append(("top", net, centre, height))
+                cursor += length
+                if index == len(gates):
+                    break
+                gate = gates[index]
+                x_gate = cursor + self.length / 2
+                canvas.box("diff", cursor, y0, cursor + self.length, y0 + gate.width)
+                canvas.box("poly", cursor, self.pad_y, cursor + self.length,
+                           y0 + gate.width + ENDCAP)
+                canvas.poly_contact(x_gate, self.pad_y)
+                pads.append(x_gate)
+                pins.append(("bottom", gate.net, x_gate, None))
+                cursor += self.length
+            for index, gate in enumerate(gates):
+                if gate.device:
+                    regions[index]["gates"].append(gate)
+                    regions[index + 1]["gates"].append(gate)
+            self.regions += regions
+
+        for x in self.tap_x:
+            canvas.box("tap", x, y0, x + TAP, y0 + self.height)
+            canvas.box(other, x - 0.135, y0 - 0.125, x + TAP + 0.135, y0 + self.height + 0.125)
+            pins.append(("top", self.supply, x + TAP / 2, self.height))
+
+        # one implant over every island, so that the gaps between them leave no slivers
+        canvas.box(implant, self.island_x[0] - 0.135, y0 - 0.125,
+                   self.tap_x[1] - 0.135, y0 + self.height + 0.125)
+        canvas.box("npc", min(pads) - 0.185, self.pad_y - 0.185, max(pads) + 0.185,
+                   self.pad_y + 0.185)
+
+        for side, net, x, height in pins:
+            track = self.track_y[side, net]
+            if side == "top":
+                rows = self.contact_rows(height)
+                for row in rows:
+                    canvas.square("licon", x, y0 + row, CONTACT)
+                canvas.box("li", x - 0.085, y0 + rows[0] - 0.165, x + 0.085,
+                           max(track + 0.085, y0 + rows[-1] + 0.165))
+            else:
+                canvas.box("li", x - 0.085, track - 0.085, x + 0.085, self.pad_y)
+            canvas.square("mcon", x, track, CONTACT)
+            tracks.add(net, x, track)
+
+    def junctions(self):
+        """ad, as, pd, ps of every device, each diffusion split between the gates beside it"""
+        totals = {}
+        for region in self.regions:
+            if not region["gates"]:
+                continue
+            area = region["length"] * region["height"]
+            perimeter = 2 * (region["length"] + region["height"])
+            share = len(region["gates"])
+            for gate in region["gates"]:
+                entry = totals.setdefault(gate.device, {"d": [0, 0], "s": [0, 0]})
+                entry[gate.side(region["net"])][0] += area / share
+                entry[gate.side(region["net"])][1] += perimeter / share
+        return totals
+
+
+class Tracks:
+    """met1 tracks of the rows, keyed by net and height"""
+
+    def __init__(self):
+        self.points = {}
+
+    def add(self, net, x, y):
+        self.points.setdefault((net, snap(y)), []).append(snap(x))
+
+    def of(self, net):
+        return sorted(y for name, y in self.points if name == net)
+
+    def draw(self, canvas):
+        boxes = []
+        for (net, y), xs in self.points.items():
+            box = (min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
+            canvas.box("met1", *box)
+            boxes.append((net, box))
+        check_spacing(boxes, "met1 track", 0.14)
+
+
+def check_spacing(shapes, layer, space):
+    """fails on shapes of two nets closer than the rule"""
+    for i, (net_a, a) in enumerate(shapes):
+        for net_b, b in shapes[i + 1:]:
+            if net_a == net_b:
+                continue
+            dx = max(b[0] - a[2], a[0] - b[2], 0)
+            dy = max(b[1] - a[3], a[1] - b[3], 0)
+            if (dx * dx + dy * dy) ** 0.5 < space - 1e-6:
+                raise ValueError(f"{layer}: {net_a} {a} and {net_b} {b} closer than {space}")
+
+
+def fingers(device, count=None):
+    count = count or max(1, -(-device["w"] // FINGER_MAX))
+    return int(count), device["w"] / count
+
+
+def gate(block, sizes, name, count=1):
+    device = sizes[block][name]
+    drain, net, source = device["nodes"][:3]
+    return Gate(net, device["w"] / count, (block, name), drain, source)
+
+
+def stripe(block, sizes, name, outer, inner, count=None):
+    """a device folded into fingers that alternate outer and inner terminals"""
+    count, _ = fingers(sizes[block][name], count)
+    island = [outer]
+    for k in range(count):
+        island += [gate(block, sizes, name, count), inner if k % 2 == 0 else outer]
+    return island
+
+
+def periphery(sizes):
+    foot, pre, mux, amp = (sizes[name] for name in
+                           ("footer_share", "precharge", "mux_leg", "sense_amp"))
+
+    blocks = {id(foot): "footer_share", id(pre): "precharge", id(mux): "mux_leg",
+              id(amp): "sense_amp"}
+
+    def g(block, name, count=1):
+        return gate(blocks[id(block)], sizes, name, count)
+
+    def dummy(net, width):
+        return Gate(net, width)
+
+    rows = [Row("footer", "n", foot["XF"]["l"], [stripe("footer_share", sizes, "XF", "VSS", "VGND")],
+                [["VSS"], ["VGND"]], [["AWAKE"]])]
+    if "XC" in foot:
+        rows.append(Row("clamp", "n", foot["XC"]["l"],
+                        [stripe("footer_share", sizes, "XC", "VSS", "VGND")],
+                        [["VSS"], ["VGND"]], [["VGND"]]))
+
+    rows += [
+        Row("mux_n", "n", mux["XNL"]["l"],
+            [["DL", g(mux, "XNL"), "BL"], ["BLB", g(mux, "XNR"), "DLB"]],
+            [["VSS"], ["DL", "DLB"], ["BL", "BLB"]], [["SEL"]]),
+        Row("mux_p", "p", mux["XPL"]["l"],
+            [["DL", g(mux, "XPL"), "BL"], ["BLB", g(mux, "XPR"), "DLB"]],
+            [["VDD"], ["DL", "DLB"], ["BL", "BLB"]], [["SEL_B"]]),
+        Row("precharge", "p", pre["XPBL"]["l"],
+            [["BL", g(pre, "XPBL"), "VDD", g(pre, "XPBLB"), "BLB"]],
+            [["VDD"], ["BL", "BLB"]], [["PRE_B"]]),
+        Row("equalise", "p", pre["XEQ"]["l"], [["BL", g(pre, "XEQ"), "BLB"]],
+            [["VDD"], ["BL", "BLB"]], [["PRE_B"]]),
+        Row("reset_inner", "p", amp["XRSL"]["l"],
+            [["SL", g(amp, "XRSL"), "VDD", g(amp, "XRSR"), "SR"]],
+            [["VDD"], ["SL", "SR"]], [["SAE"]]),
+        Row("reset_outer", "p", amp["XRL"]["l"],
+            [["OUTL", g(amp, "XRL"), "VDD", g(amp, "XRR"), "OUTR"]],
+            [["VDD"], ["OUTL", "OUTR"]], [["SAE"]]),
+    ]
+
+    # matched rows: mirrored about the column axis, shorted dummies at the ends
+    w = amp["XPL"]["w"]
+    rows.append(Row("latch_p", "p", amp["XPL"]["l"],
+                    [["OUTL", dummy("OUTL", w), "OUTL", g(amp, "XPL"), "VDD", g(amp, "XPR"),
+                      "OUTR", dummy("OUTR", w), "OUTR"]],
+                    [["VDD"], ["OUTL", "OUTR"]], [["OUTL"], ["OUTR"]]))
+    w = amp["XNL"]["w"]
+    rows.append(Row("latch_n", "n", amp["XNL"]["l"],
+                    [["SL", dummy("SL", w), "SL", g(amp, "XNL"), "OUTL"],
+                     ["OUTR", g(amp, "XNR"), "SR", dummy("SR", w), "SR"]],
+                    [["VSS"], ["SL", "SR"], ["OUTL", "OUTR"]], [["SL", "SR"], ["OUTR"], ["OUTL"]]))
+    w = amp["XIL"]["w"] / 2
+    rows.append(Row("input", "n", amp["XIL"]["l"],
+                    [["TAIL", dummy("TAIL", w), "TAIL", g(amp, "XIL", 2), "SL", g(amp, "XIL", 2),
+                      "TAIL", g(amp, "XIR", 2), "SR", g(amp, "XIR", 2), "TAIL",
+                      dummy("TAIL", w), "TAIL"]],
+                    [["VSS"], ["TAIL"], ["SL", "SR"]], [["TAIL"], ["DL", "DLB"]]))
+    rows.append(Row("tail", "n", amp["XT"]["l"], [stripe("sense_amp", sizes, "XT", "VSS", "TAIL")],
+                    [["VSS"], ["TAIL"]], [["SAE"]]))
+
+    # output latch and q driver
+    rows.append(Row("latch_out_n", "n", amp["XLA3"]["l"],
+                    [["LAT", g(amp, "XLA3"), "LA", g(amp, "XLA4"), "VSS", g(amp, "XLB4"), "LB",
+                      g(amp, "XLB3"), "LATB"],
+                     stripe("sense_amp", sizes, "XQN", "Q", "VSS")],
+                    [["VSS"], ["LA", "LB"], ["LAT", "LATB"], ["Q"]],
+                    [["OUTL", "OUTR"], ["LAT"], ["LATB"]]))
+    rows.append(Row("latch_out_p", "p", amp["XLA1"]["l"],
+                    [["LAT", g(amp, "XLA1"), "VDD", g(amp, "XLA2"), "LAT"],
+                     ["LATB", g(amp, "XLB2"), "VDD", g(amp, "XLB1"), "LATB"]],
+                    [["VDD"], ["LAT", "LATB"]], [["OUTL", "OUTR"], ["LATB"], ["LAT"]]))
+    rows.append(Row("driver_p", "p", amp["XQP"]["l"], [stripe("sense_amp", sizes, "XQP", "VDD", "Q")],
+                    [["VDD"], ["Q"]], [["LATB"]]))
+    return rows
+
+
+# column
+
+class Column:
+    ROWS = 16
+    TAP_ROW = 1.30
+
+    def __init__(self, sizes):
+        self.sizes = sizes
+        self.bitcell = Bitcell(sizes)
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell_bitcell = self.bitcell.draw(self.layout)
+        self.top = self.layout.create_cell("column")
+        self.canvas = Canvas(self.layout, self.top)
+        b = self.bitcell
+        self.width = b.width
+        self.centre = snap(b.width / 2)
+        self.x_vss = -0.35
+        self.x_vdd = snap(b.width + 0.35)
+        self.lines = {"gnd": (b.x_gnd, b.width - b.x_gnd), "bl": (b.x_bl, b.width - b.x_bl)}
+
+    # array
+
+    def row_y(self, row):
+        """bottom edge of a row, rows 15 to 8 above the lower tap row, 7 to 0 above the middle one"""
+        b, t = self.bitcell, self.TAP_ROW
+        if row >= 8:
+            return t + (15 - row) * b.height
+        return 2 * t + (15 - row) * b.height
+
+    def draw_array(self):
+        b = self.bitcell
+        for row in range(self.ROWS):
+            y = self.row_y(row)
+            flipped = (15 - row) % 2 == 1
+            trans = db.DCplxTrans(1, 0, flipped, 0, y + (b.height if flipped else 0))
+            self.top.insert(db.DCellInstArray(self.cell_bitcell.cell_index(), trans))
+        half = 8 * b.height
+        self.tap_row(0, "bottom")
+        self.tap_row(self.TAP_ROW + half, "middle")
+        self.tap_row(2 * self.TAP_ROW + 2 * half, "top")
+        self.array_top = 3 * self.TAP_ROW + 2 * half
+
+    def tap_row(self, y0, kind):
+        b, c = self.bitcell, self.canvas
+        w, t = b.width, self.TAP_ROW
+        x_well = b.x_p - NWELL_PDIFF
+        x_inner = b.x_n + b.w_pd
+        y_tap = y0 + 0.445
+        y_mid = y_tap + TAP / 2
+        y_vss, y_vdd = y0 + 0.87, y0 + 0.43
+        c.box("nwell", x_well, y0, w - x_well, y0 + t)
+
+        # p taps under the nmos columns, n tap in the well, their implants kept 0.38 from the
+        # cells' implants of the same kind
+        for x0, x1, layer, implant in ((b.x_n, x_well - 0.58, "tap", "psdm"),
+                                       (w - x_well + 0.58, w - b.x_n, "tap", "psdm"),
+                                       (x_well + 0.52, w - x_well - 0.52, "tap", "nsdm")):
+            c.box(layer, x0, y_tap, x1, y_tap + TAP)
+            c.box(implant, x0 - 0.125, y_tap - 0.125, x1 + 0.125, y_tap + TAP + 0.125)
+            count = int((x1 - x0 - 0.08 + CONTACT) / (2 * CONTACT))
+            first = x0 + (x1 - x0 - (2 * count - 1) * CONTACT) / 2 + 0.085
+            for k in range(count):
+                c.square("licon", first + 2 * k * CONTACT, y_mid, CONTACT)
+            c.box("li", first - 0.165, y_mid - 0.085, first + 2 * (count - 1) * CONTACT + 0.165,
+                  y_mid + 0.085)
+
+        # straps: vss to the ground lines above (middle) or below (top), vdd to the centre line
+        for x in self.lines["gnd"]:
+            c.box("li", x - 0.085, y_mid, x + 0.085, y_vss + 0.085)
+            c.square("mcon", x, y_vss, CONTACT)
+        c.box("li", self.centre - 0.085, y_vdd - 0.085, self.centre + 0.085, y_mid)
+        c.square("mcon", self.centre, y_vdd, CONTACT)
+        c.box("met1", self.x_vss - 0.2, y_vss - 0.13, w - b.x_gnd + 0.16, y_vss + 0.13)
+        c.box("met1", self.centre - 0.16, y_vdd - 0.13, self.x_vdd + 0.2, y_vdd + 0.13)
+        c.via(self.centre, y_vdd)
+        self.stack(self.x_vss, y_vss)
+        self.stack(self.x_vdd, y_vdd)
+
+        # vertical lines through the row
+        c.box("met2", self.centre - 0.13, y0, self.centre + 0.13, y0 + t)
+        for x in self.lines["bl"]:
+            c.box("met2", x - 0.13, y0, x + 0.13, y0 + (0.16 if kind == "top" else t))
+        for x in self.lines["gnd"]:
+            if kind == "middle":
+                c.via(x, y_vss)
+                c.box("met2", x - 0.13, y0, x + 0.13, y0 + 0.16)
+                c.box("met2", x - 0.13, y_vss - 0.16, x + 0.13, y0 + t)
+            elif kind == "top":
+                c.via(x, y_vss)
+                c.box("met2", x - 0.13, y0, x + 0.13, y_vss + 0.16)
+            else:
+                c.box("met2", x - 0.13, y0, x + 0.13, y0 + t)
+        if kind == "top":
+            c.box("met2", self.centre - 0.13, y0, self.centre + 0.13, y0 + 0.16)
+
+    def stack(self, x, y):
+        """met1 to met3 on a supply trunk"""
+        c = self.canvas
+        c.square("via", x, y, 0.15)
+        c.square("via2", x, y, 0.2)
+        c.box("met1", x - 0.2, y - 0.13, x + 0.2, y + 0.13)
+        c.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+
+    # periphery
+
+    def draw_periphery(self):
+        rows = periphery(self.sizes)
+        tracks = Tracks()
+        y = -0.4
+        previous = None
+        for row in rows:
+            bottom, top = row.extent()
+            gap = 0.3
+            if previous and previous.kind != row.kind:
+                gap = 0.9
+            diffusion = y - gap - top
+            row.place(diffusion, self.centre)
+            row.draw(self.canvas, tracks)
+            y = diffusion + bottom
+            previous = row
+        self.rows = rows
+        self.periphery_bottom = y
+
+        # wells over each run of pmos rows
+        runs, run = [], []
+        for row in rows:
+            if row.kind == "p":
+                run.append(row)
+            elif run:
+                runs.append(run)
+                run = []
+        if run:
+            runs.append(run)
+        for run in runs:
+            x0 = min(r.x0 for r in run) - NWELL_PDIFF
+            x1 = max(r.x1 for r in run) + NWELL_PDIFF
+            index = rows.index(run[0])
+            top = run[0].y + run[0].height + 0.6
+            bottom = run[-1].y - 0.6
+            self.canvas.box("nwell", x0, bottom, x1, top)
+
+        c = self.centre
+        spines = {
+            "BL": [self.lines["bl"][0]], "BLB": [self.lines["bl"][1]],
+            "VGND": list(self.lines["gnd"]),
+            "DL": [self.lines["gnd"][0]], "DLB": [self.lines["gnd"][1]],
+            "PRE_B": [c], "SAE": [c - 0.4], "Q": [c], "TAIL": [c + 0.4],
+            "SL": [c - 0.8], "SR": [c + 0.8], "OUTL": [c - 1.2], "OUTR": [c + 1.2],
+            "LAT": [c - 1.6], "LATB": [c + 1.6],
+        }
+        reach_array = {"BL", "BLB", "VGND"}
+        met2 = []
+        for net, xs in spines.items():
+            ys = tracks.of(net)
+            top = 0.0 if net in reach_array else max(ys) + 0.16
+            for x in xs:
+                x = snap(x)
+                for y_track in ys:
+                    tracks.add(net, x, y_track)
+                    self.canvas.via(x, y_track)
+                box = (x - 0.13, min(ys) - 0.16, x + 0.13, top)
+                self.canvas.box("met2", *box)
+                met2.append((net, box))
+        self.spines = spines
+
+        # supply tracks to the trunks
+        for net, x in (("VSS", self.x_vss), ("VDD", self.x_vdd)):
+            for y_track in tracks.of(net):
+                tracks.add(net, x, y_track)
+                self.stack(x, y_track)
+                met2.append((net, (x - 0.185, y_track - 0.185, x + 0.185, y_track + 0.185)))
+        check_spacing(met2, "met2", 0.14)
+        tracks.draw(self.canvas)
+        self.tracks = tracks
+
+        for x in (self.x_vss, self.x_vdd):
+            self.canvas.box("met3", x - 0.2, self.periphery_bottom + 0.2, x + 0.2,
+                            self.array_top - 0.2)
+
+    # ports
+
+    def draw_labels(self):
+        b, c = self.bitcell, self.canvas
+        for row in range(self.ROWS):
+            y = self.row_y(row) + b.height / 2
+            c.label("met1", f"WL{row}", 0.05, y)
+        y_array = self.TAP_ROW + 4 * b.height
+        c.label("met2", "BL", self.lines["bl"][0], y_array)
+        c.label("met2", "BLB", self.lines["bl"][1], y_array)
+        c.label("met2", "VDD", self.centre, y_array)
+        c.label("met2", "VGND", self.lines["gnd"][0], y_array)
+        c.label("met3", "VSS", self.x_vss, y_array)
+        for net in ("PRE_B", "SEL", "SEL_B", "AWAKE"):
+            y = self.tracks.of(net)[0]
+            xs = self.tracks.points[net, y]
+            c.label("met1", net, min(xs), y)
+        for net in ("DL", "DLB", "SAE", "Q"):
+            y = self.tracks.of(net)[0]
+            c.label("met2", net, self.spines[net][0], y)
+
+        # storage nodes of every row, so that benches can reach them
+        for row in range(self.ROWS):
+            y = self.row_y(row)
+            flipped = (15 - row) % 2 == 1
+            for name, x, y_local in (("Q", b.x_bl_contact, b.q_contact + 0.085),
+                                     ("QB", b.width - b.x_bl_contact,
+                                      b.height - b.q_contact - 0.085)):
+                y_node = y + (b.height - y_local if flipped else y_local)
+                c.label("li", f"XB{row}.{name}", x, y_node)
+
+    def build(self):
+        self.draw_array()
+        self.draw_periphery()
+        self.draw_labels()
+        self.top.flatten(True)
+        return self.layout
+
+    def junctions(self):
+        areas = {}
+        for row in self.rows:
+            for device, sides in row.junctions().items():
+                entry = areas.setdefault(device, {"d": [0, 0], "s": [0, 0]})
+                for side in "ds":
+                    entry[side][0] += sides[side][0]
+                    entry[side][1] += sides[side][1]
+        return areas
 
 
 def build_bitcell(sizes):
@@ -328,19 +838,37 @@ def build_bitcell(sizes):
     return layout, bitcell, cell
 
 
+def area_lines(bitcell, cell, column):
+    lines = []
+    for name, ((ad, pd), (as_, ps)) in bitcell.junctions(cell).items():
+        lines.append(f"bitcell {name} ad={ad:.5f} as={as_:.5f} pd={pd:.3f} ps={ps:.3f}")
+    for block in ("footer_share", "precharge", "mux_leg", "sense_amp"):
+        for name in column.sizes[block]:
+            sides = column.areas[block, name]
+            (ad, pd), (as_, ps) = sides["d"], sides["s"]
+            lines.append(f"{block} {name} ad={ad:.5f} as={as_:.5f} pd={pd:.3f} ps={ps:.3f}")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", nargs="?")
-    parser.add_argument("--areas", action="store_true")
+    parser.add_argument("--areas", action="store_true",
+                        help="print the junction areas of every drawn device")
     args = parser.parse_args()
 
     sizes = schematic()
-    layout, bitcell, cell = build_bitcell(sizes)
+    column = Column(sizes)
+    layout = column.build()
+    column.areas = column.junctions()
     if args.areas:
-        print("\n".join(format_areas(bitcell.junctions(cell))))
+        _, bitcell, cell = build_bitcell(sizes)
+        print("\n".join(area_lines(bitcell, cell, column)))
     if args.gds:
         pathlib.Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
         layout.write(args.gds)
+        box = column.top.dbbox()
+        print(f"column {box.width():.2f} x {box.height():.2f} um")
     return 0
 
 
