@@ -1,8 +1,8 @@
 * 6T bitcell
 .subckt bitcell BL BLB WL VDD VGND VSS
 
-* junction areas from the drawn cell bitcell (layout/column.py --areas): bitline and ground
-* contacts shared with the mirrored row and halved, storage node split between pull-down and access
+* junction areas from the drawn cell bitcell, written by layout/column.py --update: bitline and
+* ground contacts shared with the mirrored row and halved, storage node split between pull-down and access
 
 * pull-ups at 0.35 um, so the nmos terms that a raised VGND cuts dominate the hold leakage
 XPL Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.0609 pd=1.42 ps=0.71

@@ -838,16 +838,36 @@ def build_bitcell(sizes):
     return layout, bitcell, cell
 
 
-def area_lines(bitcell, cell, column):
-    lines = []
-    for name, ((ad, pd), (as_, ps)) in bitcell.junctions(cell).items():
-        lines.append(f"bitcell {name} ad={ad:.5f} as={as_:.5f} pd={pd:.3f} ps={ps:.3f}")
-    for block in ("footer_share", "precharge", "mux_leg", "sense_amp"):
-        for name in column.sizes[block]:
-            sides = column.areas[block, name]
-            (ad, pd), (as_, ps) = sides["d"], sides["s"]
-            lines.append(f"{block} {name} ad={ad:.5f} as={as_:.5f} pd={pd:.3f} ps={ps:.3f}")
-    return lines
+def drawn_junctions(sizes):
+    """ad, as, pd, ps of every drawn device, keyed by block and device"""
+    _, bitcell, cell = build_bitcell(sizes)
+    column = Column(sizes)
+    column.build()
+    areas = {("bitcell", name): (ad, as_, pd, ps)
+             for name, ((ad, pd), (as_, ps)) in bitcell.junctions(cell).items()}
+    for key, sides in column.junctions().items():
+        (ad, pd), (as_, ps) = sides["d"], sides["s"]
+        areas[key] = (ad, as_, pd, ps)
+    return areas
+
+
+def junction_text(values):
+    ad, as_, pd, ps = (round(value, 5) for value in values)
+    return f"ad={ad:g} as={as_:g} pd={pd:g} ps={ps:g}"
+
+
+def update_schematic(areas):
+    """write the drawn junction areas over those of the cells' netlists"""
+    for block in ("bitcell", "footer_share", "precharge", "mux_leg", "sense_amp"):
+        path = CELLS / f"{block}.spice"
+        lines = []
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and (block, words[0]) in areas:
+                line = re.sub(r"ad=\S+ as=\S+ pd=\S+ ps=\S+",
+                              junction_text(areas[block, words[0]]), line)
+            lines.append(line)
+        path.write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -855,16 +875,21 @@ def main():
     parser.add_argument("gds", nargs="?")
     parser.add_argument("--areas", action="store_true",
                         help="print the junction areas of every drawn device")
+    parser.add_argument("--update", action="store_true",
+                        help="write the drawn junction areas into the cells' netlists")
     args = parser.parse_args()
 
     sizes = schematic()
-    column = Column(sizes)
-    layout = column.build()
-    column.areas = column.junctions()
-    if args.areas:
-        _, bitcell, cell = build_bitcell(sizes)
-        print("\n".join(area_lines(bitcell, cell, column)))
+    if args.areas or args.update:
+        areas = drawn_junctions(sizes)
+        if args.areas:
+            for (block, name), values in areas.items():
+                print(block, name, junction_text(values))
+        if args.update:
+            update_schematic(areas)
     if args.gds:
+        column = Column(sizes)
+        layout = column.build()
         pathlib.Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
         layout.write(args.gds)
         box = column.top.dbbox()

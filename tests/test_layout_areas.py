@@ -26,9 +26,12 @@ def drawn_areas(sizes):
             for name, ((ad, pd), (as_, ps)) in bitcell.junctions(cell).items()}
 
 
-def test_bitcell_schematic_matches_drawing():
-    drawn = drawn_areas(column.schematic())
-    written = schematic_areas(os.path.join(ROOT, "cells", "bitcell.spice"))
+@pytest.mark.parametrize("block", ["bitcell", "footer_share", "precharge", "mux_leg",
+                                   "sense_amp"])
+def test_schematic_matches_drawing(block):
+    drawn = {name: values for (owner, name), values in
+             column.drawn_junctions(column.schematic()).items() if owner == block}
+    written = schematic_areas(os.path.join(ROOT, "cells", f"{block}.spice"))
     assert set(drawn) == set(written)
     for name, values in drawn.items():
         assert written[name] == pytest.approx(values, abs=1e-4), name
@@ -48,6 +51,24 @@ def test_shared_contacts_are_halved():
     w_acc = sizes["bitcell"]["XAL"]["w"]
     length = bitcell.height - bitcell.wordline - bitcell.l_acc
     assert drawn["XAL"][0] == pytest.approx(w_acc * length, abs=1e-6)
+
+
+def test_single_device_takes_both_ends():
+    # equaliser: one gate, each side 0.06 + 0.17 + 0.12 um long
+    sizes = column.schematic()
+    drawn = column.drawn_junctions(sizes)
+    width = sizes["precharge"]["XEQ"]["w"]
+    ad, as_, pd, ps = drawn["precharge", "XEQ"]
+    assert ad == pytest.approx(width * 0.35, abs=1e-6)
+    assert ps == pytest.approx(2 * (width + 0.35), abs=1e-6)
+
+
+def test_footer_follows_its_width():
+    sizes = column.schematic()
+    wide = column.drawn_junctions(sizes)["footer_share", "XF"]
+    sizes["footer_share"]["XF"]["w"] /= 2
+    narrow = column.drawn_junctions(sizes)["footer_share", "XF"]
+    assert narrow[0] < 0.6 * wide[0]
 
 
 def test_drawing_follows_pull_up_length():
