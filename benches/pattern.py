@@ -198,13 +198,24 @@ def stimulus(sequence):
         for row in range(16):
             if sequence.sliced_rows and column not in FAR_COLUMNS and row not in sequence.sliced_rows:
                 continue
-            cell = f"{sequence.macro}xc{column}.xb{row}"
+            q, qb = cell_nodes(sequence, column, row)
             if sequence.preset:
                 bit = (row + (column & 1)) & 1
-                lines.append(f".ic v({cell}.q)={{vdd*abs({bit}-inverse)}} v({cell}.qb)={{vdd*abs({1 - bit}-inverse)}}")
+                lines.append(f".ic v({q})={{vdd*abs({bit}-inverse)}} v({qb})={{vdd*abs({1 - bit}-inverse)}}")
             else:
-                lines.append(f".ic v({cell}.q)=0 v({cell}.qb)={{vdd}}")
+                lines.append(f".ic v({q})=0 v({qb})={{vdd}}")
     return "\n".join(lines) + "\n"
+
+
+def cell_nodes(sequence, column, row):
+    """Storage nodes of a cell. A whole even column is the drawn column, simulated flat from its
+    extraction, where the node x1.n of the schematic is named x1_n. Sliced columns and the odd
+    columns stay schematic."""
+    cell = f"{sequence.macro}xc{column}.xb{row}"
+    drawn = column % 2 == 0 and (not sequence.sliced_rows or column in FAR_COLUMNS)
+    if drawn:
+        return f"{cell}_q", f"{cell}_qb"
+    return f"{cell}.q", f"{cell}.qb"
 
 
 def read_samples(path):

@@ -9,14 +9,14 @@ XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q
 .option klu bypass=1
 
 * only the measured nodes, so eight runs at once fit in memory
-.save v(vdd) v(q7) v(xk.xcore.wlf15) v(xk.xcore.xarray.xc14.xb15.q) v(xk.xcore.xarray.xc14.xb15.qb)
+.save v(vdd) v(q7) v(xk.xcore.wlf15) v(xk.xcore.xarray.xc14.xb15_q) v(xk.xcore.xarray.xc14.xb15_qb)
 .save v(xk.xcore.xper.wden) v(xk.dr7) v(xk.xcore.sel) v(xk.xcore.sel_b) v(xk.xcore.pre_b)
 
 * slot 2 writes 1 into word 30 (row 15, far column of bit 7), after a write of 0 to word 31 in the other column
 .control
 run
 let half = v(vdd)[0] / 2
-let cell = v(xk.xcore.xarray.xc14.xb15.q) - v(xk.xcore.xarray.xc14.xb15.qb)
+let cell = v(xk.xcore.xarray.xc14.xb15_q) - v(xk.xcore.xarray.xc14.xb15_qb)
 meas tran wl_w when v(xk.xcore.wlf15)=$&half rise=1 td=49n
 meas tran flip_w when cell=0 rise=1 td=49n
 
