@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CTRL_SPICE := build/ctrl/karso_ctrl.spice
 STIMULUS := $(patsubst %,benches/stim/%.spice,rw_pattern hold_pattern hold_pattern_settled read_path write_path power)
 
-.PHONY: all setup build ctrl sizing layout stimulus run test checks signoff clean
+.PHONY: all setup build ctrl sizing layout picture stimulus run test checks signoff clean
 
 all: build
 
@@ -37,6 +37,10 @@ layout: build/layout/column.gds
 build/layout/column.gds: layout/column.py cells/bitcell.spice cells/footer_share.spice cells/precharge.spice cells/mux_leg.spice cells/sense_amp.spice
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/column.py $@
+
+# committed picture of the column, drawn again only on request
+picture: build/layout/column.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/column.png
 
 # committed stimulus, typed out again only when its generator changes
 stimulus: $(STIMULUS)

@@ -234,3 +234,54 @@ the source junction leaks to the body and cancels the channel current at the sou
 channel current is now taken at the drain, less the drain junction current. At ss_cold the held
 cell's current is almost all gate-induced drain leakage of the off pull-up into its well, so the
 script fits that term as its own.
+
+Poly contacts beside the pull-ups
+---------------------------------
+
+The first bitcell placed its cross-couple poly contacts 0.19 um from the pull-up diffusion, the
+spacing that n-diffusion allows. Magic's full rules ask 0.235 um from p-diffusion (licon.9 with
+psdm.5a), which KLayout's deck does not check. The contacts now keep 0.235 um, and the gap
+between the two pull-ups grew to 0.85 um so that each pad stays 0.21 um from the far gate. The
+same script also left a 0.025 um notch of poly between the pull-up gate and its pad (poly.2), so
+the gate now runs into the pad.
+
+Cell edges of the array
+-----------------------
+
+Diffusion runs 0.145 um past a bitcell's edge so that mirrored rows share their contacts, but
+the cell's implants first stopped at its edge. At the two ends of each half the shared contacts
+then sat on diffusion with no implant, and Magic reported an nFET abutting p-diffusion and
+contacts narrower than 0.17 um. The cell's implants and n-well now reach 0.2 um past its edges.
+In the tap rows the implants of the taps came within 0.38 um of the cells' implants of the same
+kind (nsdm.1, psdm.1), and the taps were narrowed to keep that distance.
+
+Vias on the periphery tracks
+----------------------------
+
+Each via first carried square-ish pads, 0.32 um along y on met1. On a met1 track of 0.26 um at a
+pitch of 0.40 um that left 0.11 um to the next track (met1.2, 148 places). The via's met1 pad
+now runs 0.085 um past the cut along the track and its met2 pad along the spine, which is what
+the enclosure rules ask.
+
+Narrowed footer and bitline_ratio
+---------------------------------
+
+The planted fault was meant to narrow a footer share and fail bitline_ratio. On the extracted
+column the 100 mV split on the bitlines comes 25 ps (tt) to 45 ps (fs_hot) after the wordline's
+50% point, before VGND has risen. The column bench at tt gave a bitline_ratio of 1.021 with the
+drawn share (5.40 um), 1.048 at 0.54 um and 1.057 with 0.42 um at 1 um length, although VGND
+then rose to 211 and 423 mV. At 0.54 um the worst corner gave 1.062 (fs_hot). A narrowed share
+cannot be caught by bitline_ratio in this design. The fault now fails the row column_vgnd_lift,
+the footer's own sizing target of 50 mV of lift during a read (28 mV at tt with the drawn share,
+41 mV at ff_hot, 143 to 284 mV at 0.54 um).
+
+Cell nodes of the extracted column
+----------------------------------
+
+With the column's layout key in the macro's configuration, the first write_path run stopped on
+".ic syntax error" for every cell of the drawn columns. The extracted column is flat, and its
+storage nodes are named xb15_q and xb15_qb where the schematic has xb15.q and xb15.qb. The
+sign-off command renames such probes only for cells instantiated in the deck itself, and the
+whole-macro decks reach the columns through the macro's netlist. The stimulus writer now names
+the nodes of the drawn (even) columns v(xk.xcore.xc14.xb15_q), and the odd columns, which stay
+schematic, keep v(xk.xcore.xc15.xb15.q).

@@ -30,7 +30,9 @@ of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part i
      - gated_ratio is the cell-limited access (edge 0 to a 100 mV split, plus SAE to Q). The
        project row bitline_ratio holds wordline-to-split at 1.10. A planted narrow footer share
        must fail bitline_ratio.
-     - read_path, access_ratio and bitline_ratio rows. The planted footer fault is pending.
+     - read_path, access_ratio and bitline_ratio rows. The planted narrow footer share of the
+       column's configuration fails column_vgnd_lift, and moves bitline_ratio only to 1.05 (see
+       the design notes, Narrowed footer and bitline_ratio).
    * - R3
      - blocking
      - Hold at ff_hot or at 125 C on a skewed corner for 10 us or more. A footer sized only for

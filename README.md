@@ -50,8 +50,10 @@ answers in that first slot.
 ## Results
 
 Every figure below comes from the schematic: hand-written cells, estimated wire loads and the
-controller as kit transistor cells. None comes from an extracted column, because the column has
-no layout yet. The figures are those of `signoff run signoff/karso.toml` in the CI run of a clean
+controller as kit transistor cells. None comes from an extracted column, because they were taken
+before the column was drawn. The macro's configuration now simulates the drawn columns from their
+extraction (see Drawn column), and its next run replaces this table. The figures are those of
+`signoff run signoff/karso.toml` in the CI run of a clean
 clone, at the typical corner and at the corner where each row is worst.
 
 | Figure | Limit | Typical | Worst corner | Bench |
@@ -73,6 +75,64 @@ The hold leakage cut is not met at fs_hot, where the off pull-ups and the juncti
 about as much with the footer off as on VSS. The full table over corners is written by
 `signoff run` to `build/signoff/karso/spec/table.md`. Rows not met yet, and parts not built yet,
 are listed in `signoff/pending` with their figures.
+
+## Drawn column
+
+One column (16 bitcells, its footer share, precharge and equalise, a mux leg and the sense
+amplifier with its output latch and Q driver) is drawn by `layout/column.py`, a klayout.db script
+run by `make layout`. It reads every device's w and l from the cells' netlists, so the drawing
+follows a size change there, and it draws a diode-connected clamp if `cells/footer_share.spice`
+has one (device XC). The drawing uses the ordinary logic rules of the PDK.
+
+The bitcell is point-symmetric, with bitlines, ground lines and VDD on met2 and the wordline on
+met1. Rows are mirrored so that each shares its bitline contact with one neighbour and its ground
+and VDD contacts with the other. Rows 15 to 8 (on VGND) sit next to the periphery and rows 7 to
+0 (on VSS) above them, with a row of p and n taps below, between and above the two halves. VGND
+never taps the substrate: every NMOS body is on VSS through p taps, and the n-wells are on VDD.
+The periphery is a stack of transistor rows with vertical gates, wired on met1 tracks and met2
+spines, with VSS and VDD on met3 trunks at both sides. The input pair and both halves of the
+latch are mirrored about the column's axis with shorted dummies at the ends of their rows.
+
+Every transistor's junction areas and perimeters in the cells' netlists come from the drawing
+(`layout/column.py --update` writes them, `--areas` prints them, and a test compares both). A
+shared contact is halved between the rows that share it, and a diffusion between two gates is
+split between them.
+
+![column](doc/column.png)
+
+The picture is made by `make picture` from the drawn column. The figures below come from
+`signoff run signoff/column.toml` on the extracted column (capacitance only).
+
+| Figure | Value |
+|---|---|
+| width x height | 6.01 x 64.17 um (column.area_um2 = 385.66 um2) |
+| DRC, KLayout deck and Magic's full rules | no error |
+| LVS, Magic and Netgen | match |
+
+| Corner | ungated row 0, ps | gated row 15, ps | bitline_ratio (at most 1.10) | VGND lift, mV (at most 50) |
+|---|---|---|---|---|
+| tt | 24.9 | 25.4 | 1.021 | 28.1 |
+| ss_cold | 42.4 | 43.2 | 1.021 | 18.2 |
+| ff_hot | 17.3 | 17.7 | 1.022 | 40.9 |
+| sf_hot | 28.8 | 29.5 | 1.024 | 32.2 |
+| fs_hot | 44.9 | 46.2 | 1.028 | 24.7 |
+
+The times run from the wordline's 50% point to a 100 mV split on the bitlines, in the column
+testbench `benches/column_bitline.sp`. A single whole-macro run of write_path at ss_cold on the
+extracted column (`signoff sim signoff/karso.toml write_path --corner ss_cold`) wrote the gated
+cell in 0.134 ns, with a WDEN margin of 0.92 ns and a precharge margin of 0.68 ns. The other
+whole-macro benches have not been run on the extracted column yet.
+
+A deck that instantiates the column itself probes its nodes as in the schematic
+(v(xcol.xb15.q), v(xcol.bl)), and the sign-off command renames them. The whole-macro decks reach
+the columns through the macro's netlist, where no renaming takes place, so they must name the
+nodes of the drawn (even) columns as the extraction does:
+
+| Node | Name in a whole-macro deck |
+|---|---|
+| Q and QB of row r, column c (c even) | v(xk.xcore.xc{c}.xb{r}_q), v(xk.xcore.xc{c}.xb{r}_qb) |
+| BL and BLB of column c (c even) | v(xk.xcore.xc{c}.bl), v(xk.xcore.xc{c}.blb) |
+| Q and QB of row r, column c (c odd, schematic) | v(xk.xcore.xc{c}.xb{r}.q), v(xk.xcore.xc{c}.xb{r}.qb) |
 
 ## Use
 
@@ -99,7 +159,8 @@ make test    # the tests: pytest, then signoff run on each configuration in sign
 
 | Path | Contents |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE |
+| `cells/` | one block a file, hand-written SPICE (junction areas written from the drawing) |
+| `layout/` | the klayout.db script of the column and the script of its picture |
 | `rtl/` | the controller and its synthesis script |
 | `scripts/` | the writer of the controller's SPICE netlist |
 | `sizing/` | the footer sizing script and its device extraction |
