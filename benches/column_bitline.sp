@@ -46,6 +46,7 @@ XLOAD Q VSS VSS VDD VDD QL sky130_fd_sc_hd__inv_2
 .ic v(xcol.xb13.q)={vdd} v(xcol.xb13.qb)=0 v(xcol.xb14.q)={vdd} v(xcol.xb14.qb)=0
 
 .save v(vdd) v(wl0) v(wl15) v(vgnd) v(dl) v(dlb) v(xcol.bl) v(xcol.blb)
+* the split reaches 100 mV within tens of ps, so the step is held to 2 ps
 .tran 2p 8.5n 0 2p
 
 * bitline development: wordline at 50% to a 100 mV split, ungated row 0 then gated row 15

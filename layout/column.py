@@ -89,35 +89,14 @@ class Canvas:
         layer = self.layout.layer(*LABELS[name])
         self.cell.shapes(layer).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
-    def licon(self, x, y, li_along="x"):
-        """contact with li that reaches 0.08 past it on two opposite sides"""
-        self.square("licon", x, y, CONTACT)
-        if li_along == "x":
-            self.box("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
-        else:
-            self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-
-    def mcon(self, x, y, met1_along="x"):
-        self.square("mcon", x, y, CONTACT)
-        self.box("li", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        if met1_along == "x":
-            self.box("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
-        else:
-            self.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
-
     def via(self, x, y):
         """met1 to met2, met1 0.085 past the cut along x and met2 along y"""
         self.square("via", x, y, 0.15)
         self.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
         self.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
-    def via2(self, x, y):
-        self.square("via2", x, y, 0.2)
-        self.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-        self.box("met3", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-
     def poly_contact(self, x, y):
-        """poly pad with its contact and npc, pad 0.08 past the cut in x"""
+        """poly pad with its contact, 0.08 past the cut in x"""
         self.square("licon", x, y, CONTACT)
         self.box("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
         self.box("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
@@ -505,9 +484,8 @@ def check_spacing(shapes, layer, space):
                 raise ValueError(f"{layer}: {net_a} {a} and {net_b} {b} closer than {space}")
 
 
-def fingers(device, count=None):
-    count = count or max(1, -(-device["w"] // FINGER_MAX))
-    return int(count), device["w"] / count
+def fingers(device):
+    return int(max(1, -(-device["w"] // FINGER_MAX)))
 
 
 def gate(block, sizes, name, count=1):
@@ -518,7 +496,7 @@ def gate(block, sizes, name, count=1):
 
 def stripe(block, sizes, name, outer, inner, count=None):
     """a device folded into fingers that alternate outer and inner terminals"""
-    count, _ = fingers(sizes[block][name], count)
+    count = count or fingers(sizes[block][name])
     island = [outer]
     for k in range(count):
         island += [gate(block, sizes, name, count), inner if k % 2 == 0 else outer]
@@ -540,10 +518,16 @@ def periphery(sizes):
 
     rows = [Row("footer", "n", foot["XF"]["l"], [stripe("footer_share", sizes, "XF", "VSS", "VGND")],
                 [["VSS"], ["VGND"]], [["AWAKE"]])]
-    if "XC" in foot:
-        rows.append(Row("clamp", "n", foot["XC"]["l"],
-                        [stripe("footer_share", sizes, "XC", "VSS", "VGND")],
-                        [["VSS"], ["VGND"]], [["VGND"]]))
+    # a clamp or any other device of the share, a row each
+    for name, device in foot.items():
+        if name == "XF":
+            continue
+        drain, net, source = device["nodes"][:3]
+        kind = "p" if "pfet" in device["model"] else "n"
+        supply = "VSS" if kind == "n" else "VDD"
+        top = [[supply]] + [[other] for other in sorted({drain, source} - {supply})]
+        rows.append(Row(name.lower(), kind, device["l"],
+                        [stripe("footer_share", sizes, name, source, drain)], top, [[net]]))
 
     rows += [
         Row("mux_n", "n", mux["XNL"]["l"],
@@ -738,7 +722,6 @@ class Column:
         for run in runs:
             x0 = min(r.x0 for r in run) - NWELL_PDIFF
             x1 = max(r.x1 for r in run) + NWELL_PDIFF
-            index = rows.index(run[0])
             top = run[0].y + run[0].height + 0.6
             bottom = run[-1].y - 0.6
             self.canvas.box("nwell", x0, bottom, x1, top)
