@@ -118,7 +118,8 @@ class Bitcell:
         self.w_acc, self.l_acc = cell["XAL"]["w"], cell["XAL"]["l"]
 
         # x of the left half
-        self.x_n = 0.25
+        # the wordline pad sits outside a narrow pull-down, and its contact needs 0.06 um of met1
+        self.x_n = snap(max(0.25, 0.145 + POLY_LICON_DIFF + 0.105 + self.w_acc - self.w_pd))
         self.x_gnd = self.x_n + 0.21
         self.x_bl_contact = self.x_n + self.w_pd - self.w_acc / 2
         self.x_bl = max(self.x_bl_contact, self.x_gnd + 0.40)
