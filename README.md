@@ -118,10 +118,21 @@ The picture is made by `make picture` from the drawn column. The figures below c
 | fs_hot | 44.9 | 46.2 | 1.028 | 24.7 |
 
 The times run from the wordline's 50% point to a 100 mV split on the bitlines, in the column
-testbench `benches/column_bitline.sp`. A single whole-macro run of write_path at ss_cold on the
-extracted column (`signoff sim signoff/karso.toml write_path --corner ss_cold`) wrote the gated
-cell in 0.134 ns, with a WDEN margin of 0.92 ns and a precharge margin of 0.68 ns. The other
-whole-macro benches have not been run on the extracted column yet.
+testbench `benches/column_bitline.sp`. Two whole-macro benches were run once each at ss_cold on
+the extracted column (`signoff sim signoff/karso.toml BENCH --corner ss_cold`), with the odd
+columns still schematic:
+
+| Figure at ss_cold | Schematic (CI) | Extracted column |
+|---|---|---|
+| read access, clock edge to Q (read_path) | 3.65 ns | 4.13 ns |
+| gated over ungated access, cell-limited | 1.001 | 1.001 |
+| gated over ungated bitline development | 1.010 | 1.006 |
+| bitline split at SAE | | 1612 mV |
+| write of a gated cell (write_path) | 0.102 ns | 0.134 ns |
+| WDEN margin, precharge margin | | 0.92 ns, 0.68 ns |
+
+The stretch row of 4.0 ns of access is missed on the extracted column. The other whole-macro
+benches and corners have not been run on it yet.
 
 A deck that instantiates the column itself probes its nodes as in the schematic
 (v(xcol.xb15.q), v(xcol.bl)), and the sign-off command renames them. The whole-macro decks reach
