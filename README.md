@@ -125,7 +125,7 @@ columns still schematic:
 | Figure at ss_cold | Schematic (CI) | Extracted column |
 |---|---|---|
 | read access, clock edge to Q (read_path) | 3.65 ns | 4.13 ns |
-| gated over ungated access, cell-limited | 1.001 | 1.001 |
+| gated over ungated access, cell-limited | | 1.001 |
 | gated over ungated bitline development | 1.010 | 1.006 |
 | bitline split at SAE | | 1612 mV |
 | write of a gated cell (write_path) | 0.102 ns | 0.134 ns |
