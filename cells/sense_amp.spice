@@ -17,8 +17,8 @@ XPL OUTL OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.41 as=0.205 pd=2.8
 XPR OUTR OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.41 as=0.205 pd=2.82 ps=1.41
 
 * reset high while SAE is low, inner nodes too so no charge is left from the last read
-XRL OUTL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.1312 pd=1.98 ps=1.05
-XRR OUTR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.1312 pd=1.98 ps=1.05
+XRL OUTL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.224 pd=1.98 ps=1.98
+XRR OUTR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.224 pd=1.98 ps=1.98
 XRSL SL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.0861 pd=1.54 ps=0.83
 XRSR SR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.0861 pd=1.54 ps=0.83
 

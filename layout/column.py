@@ -117,8 +117,8 @@ class Bitcell:
         self.w_pu, self.l_pu = cell["XPL"]["w"], cell["XPL"]["l"]
         self.w_acc, self.l_acc = cell["XAL"]["w"], cell["XAL"]["l"]
 
-        # x of the left half
-        # the wordline pad sits outside a narrow pull-down, and its contact needs 0.06 um of met1
+        # x of the left half; the wordline pad sits outside a narrow pull-down, and its contact
+        # needs 0.06 um of met1 inside the cell
         self.x_n = snap(max(0.25, 0.145 + POLY_LICON_DIFF + 0.105 + self.w_acc - self.w_pd))
         self.x_gnd = self.x_n + 0.21
         self.x_bl_contact = self.x_n + self.w_pd - self.w_acc / 2
@@ -253,7 +253,6 @@ class Bitcell:
         poly.merge()
         frame = db.Region(db.Box(0, 0, round(self.width / layout.dbu),
                                  round(self.height / layout.dbu)))
-        gates = (diff & poly).merged()
         islands = (diff - poly).merged() & frame
 
         def probe(x, y):
@@ -278,7 +277,6 @@ class Bitcell:
         bitline = measure(probe(x_q, self.height - 0.01))
         supply = measure(probe(x_pu, 0.01))
         node_p = measure(probe(x_pu, self.pu_contact + 0.085))
-        assert not gates.is_empty()
         half = (node_n[0] / 2, node_n[1] / 2)
 
         # drain first, source second, as in the schematic's node order
@@ -287,7 +285,6 @@ class Bitcell:
             "XNL": (half, ground), "XNR": (half, ground),
             "XAL": (bitline, half), "XAR": (bitline, half),
         }
-
 
 
 # periphery rows
@@ -299,12 +296,13 @@ TAP = 0.41
 
 
 class Gate:
-    def __init__(self, net, width, device=None, drain=None, source=None):
+    def __init__(self, net, width, device=None, drain=None, source=None, length=None):
         self.net = net
         self.width = snap(width)
         self.device = device
         self.drain = drain
         self.source = source
+        self.length = length
 
     def side(self, net):
         return "d" if net == self.drain else "s"
@@ -331,6 +329,9 @@ class Row:
         self.supply = "VSS" if kind == "n" else "VDD"
         nets = {net for island in islands for net in island[0::2]} | {self.supply}
         gates = {gate.net for island in islands for gate in island[1::2]}
+        lengths = {gate.length for island in islands for gate in island[1::2]} - {None}
+        if lengths != {length}:
+            raise ValueError(f"row {name} draws one gate length, the schematic has {lengths}")
         assert nets == {net for level in top for net in level}, name
         assert gates == {net for level in bottom for net in level}, name
 
@@ -492,7 +493,7 @@ def fingers(device):
 def gate(block, sizes, name, count=1):
     device = sizes[block][name]
     drain, net, source = device["nodes"][:3]
-    return Gate(net, device["w"] / count, (block, name), drain, source)
+    return Gate(net, device["w"] / count, (block, name), drain, source, device["l"])
 
 
 def stripe(block, sizes, name, outer, inner, count=None):
@@ -538,16 +539,14 @@ def periphery(sizes):
             [["DL", g(mux, "XPL"), "BL"], ["BLB", g(mux, "XPR"), "DLB"]],
             [["VDD"], ["DL", "DLB"], ["BL", "BLB"]], [["SEL_B"]]),
         Row("precharge", "p", pre["XPBL"]["l"],
-            [["BL", g(pre, "XPBL"), "VDD", g(pre, "XPBLB"), "BLB"]],
+            [["VDD", g(pre, "XPBL"), "BL"], ["BL", g(pre, "XEQ"), "BLB"],
+             ["BLB", g(pre, "XPBLB"), "VDD"]],
             [["VDD"], ["BL", "BLB"]], [["PRE_B"]]),
-        Row("equalise", "p", pre["XEQ"]["l"], [["BL", g(pre, "XEQ"), "BLB"]],
-            [["VDD"], ["BL", "BLB"]], [["PRE_B"]]),
-        Row("reset_inner", "p", amp["XRSL"]["l"],
-            [["SL", g(amp, "XRSL"), "VDD", g(amp, "XRSR"), "SR"]],
-            [["VDD"], ["SL", "SR"]], [["SAE"]]),
-        Row("reset_outer", "p", amp["XRL"]["l"],
-            [["OUTL", g(amp, "XRL"), "VDD", g(amp, "XRR"), "OUTR"]],
-            [["VDD"], ["OUTL", "OUTR"]], [["SAE"]]),
+        Row("reset", "p", amp["XRSL"]["l"],
+            [["OUTL", g(amp, "XRL"), "VDD"],
+             ["SL", g(amp, "XRSL"), "VDD", g(amp, "XRSR"), "SR"],
+             ["VDD", g(amp, "XRR"), "OUTR"]],
+            [["VDD"], ["SL", "SR"], ["OUTL", "OUTR"]], [["SAE"]]),
     ]
 
     # matched rows: mirrored about the column axis, shorted dummies at the ends
@@ -696,17 +695,12 @@ class Column:
         rows = periphery(self.sizes)
         tracks = Tracks()
         y = -0.4
-        previous = None
         for row in rows:
             bottom, top = row.extent()
-            gap = 0.3
-            if previous and previous.kind != row.kind:
-                gap = 0.9
-            diffusion = y - gap - top
+            diffusion = y - 0.3 - top
             row.place(diffusion, self.centre)
             row.draw(self.canvas, tracks)
             y = diffusion + bottom
-            previous = row
         self.rows = rows
         self.periphery_bottom = y
 
@@ -732,7 +726,7 @@ class Column:
             "BL": [self.lines["bl"][0]], "BLB": [self.lines["bl"][1]],
             "VGND": list(self.lines["gnd"]),
             "DL": [self.lines["gnd"][0]], "DLB": [self.lines["gnd"][1]],
-            "PRE_B": [c], "SAE": [c - 0.4], "Q": [c], "TAIL": [c + 0.4],
+            "SAE": [c - 0.4], "Q": [c], "TAIL": [c + 0.4],
             "SL": [c - 0.8], "SR": [c + 0.8], "OUTL": [c - 1.2], "OUTR": [c + 1.2],
             "LAT": [c - 1.6], "LATB": [c + 1.6],
         }

@@ -105,17 +105,17 @@ The picture is made by `make picture` from the drawn column. The figures below c
 
 | Figure | Value |
 |---|---|
-| width x height | 6.01 x 64.17 um (column.area_um2 = 385.66 um2) |
+| width x height | 6.01 x 58.58 um (column.area_um2 = 352.07 um2) |
 | DRC, KLayout deck and Magic's full rules | no error |
 | LVS, Magic and Netgen | match |
 
 | Corner | ungated row 0, ps | gated row 15, ps | bitline_ratio (at most 1.10) | VGND lift, mV (at most 50) |
 |---|---|---|---|---|
-| tt | 24.9 | 25.4 | 1.021 | 28.1 |
-| ss_cold | 42.4 | 43.2 | 1.021 | 18.2 |
-| ff_hot | 17.3 | 17.7 | 1.022 | 40.9 |
-| sf_hot | 28.8 | 29.5 | 1.024 | 32.2 |
-| fs_hot | 44.9 | 46.2 | 1.028 | 24.7 |
+| tt | 24.2 | 24.7 | 1.021 | 28.0 |
+| ss_cold | 41.4 | 42.3 | 1.020 | 18.1 |
+| ff_hot | 16.8 | 17.2 | 1.021 | 40.7 |
+| sf_hot | 28.0 | 28.7 | 1.024 | 32.1 |
+| fs_hot | 43.8 | 45.0 | 1.027 | 24.6 |
 
 The times run from the wordline's 50% point to a 100 mV split on the bitlines, in the column
 testbench `benches/column_bitline.sp`. Two whole-macro benches were run once each at ss_cold on
