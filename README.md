@@ -81,8 +81,8 @@ are listed in `signoff/pending` with their figures.
 One column (16 bitcells, its footer share, precharge and equalise, a mux leg and the sense
 amplifier with its output latch and Q driver) is drawn by `layout/column.py`, a klayout.db script
 run by `make layout`. It reads every device's w and l from the cells' netlists, so the drawing
-follows a size change there, and it draws a diode-connected clamp if `cells/footer_share.spice`
-has one (device XC). The drawing uses the ordinary logic rules of the PDK.
+follows a size change there. Any further device of the footer share, such as a diode-connected
+clamp, is drawn in a row of its own. The drawing uses the ordinary logic rules of the PDK.
 
 The bitcell is point-symmetric, with bitlines, ground lines and VDD on met2 and the wordline on
 met1. Rows are mirrored so that each shares its bitline contact with one neighbour and its ground
