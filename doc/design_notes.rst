@@ -267,13 +267,14 @@ Narrowed footer and bitline_ratio
 ---------------------------------
 
 The planted fault was meant to narrow a footer share and fail bitline_ratio. On the extracted
-column the 100 mV split on the bitlines comes 25 ps (tt) to 45 ps (fs_hot) after the wordline's
-50% point, before VGND has risen. The column bench at tt gave a bitline_ratio of 1.021 with the
-drawn share (5.40 um), 1.048 at 0.54 um and 1.057 with 0.42 um at 1 um length, although VGND
-then rose to 211 and 423 mV. At 0.54 um the worst corner gave 1.062 (fs_hot). A narrowed share
+column the 100 mV split on the bitlines comes 17 ps (ff_hot) to 45 ps (fs_hot) after the
+wordline's 50% point, before VGND has risen. The column testbench at tt gave a bitline_ratio of
+1.021 with the drawn share (5.40 um, VGND 28 mV) and 1.047 with a share of 0.54 um, although VGND
+then rose to 210 mV. The worst corner at 0.54 um was fs_hot with 1.061. On the first drawing of
+the column, a share of 0.42 um at 1 um length gave 1.057 with VGND at 423 mV. A narrowed share
 cannot be caught by bitline_ratio in this design. The fault now fails the row column_vgnd_lift,
-the footer's own sizing target of 50 mV of lift during a read (28 mV at tt with the drawn share,
-41 mV at ff_hot, 143 to 284 mV at 0.54 um).
+the footer's own sizing target of 50 mV of lift during a read (28 mV at tt and 41 mV at ff_hot
+with the drawn share, 210 mV at tt and 282 mV at ff_hot at 0.54 um).
 
 Cell nodes of the extracted column
 ----------------------------------

@@ -124,11 +124,11 @@ columns still schematic:
 
 | Figure at ss_cold | Schematic (CI) | Extracted column |
 |---|---|---|
-| read access, clock edge to Q (read_path) | 3.65 ns | 4.13 ns |
-| gated over ungated access, cell-limited | | 1.001 |
+| read access, clock edge to Q (read_path) | 3.65 ns | 4.11 ns |
+| gated over ungated access, cell-limited | | 1.000 |
 | gated over ungated bitline development | 1.010 | 1.006 |
-| bitline split at SAE | | 1612 mV |
-| write of a gated cell (write_path) | 0.102 ns | 0.134 ns |
+| bitline split at SAE | | 1609 mV |
+| write of a gated cell (write_path) | 0.102 ns | 0.135 ns |
 | WDEN margin, precharge margin | | 0.92 ns, 0.68 ns |
 
 The stretch row of 4.0 ns of access is missed on the extracted column. The other whole-macro
