@@ -284,5 +284,5 @@ With the column's layout key in the macro's configuration, the first write_path 
 storage nodes are named xb15_q and xb15_qb where the schematic has xb15.q and xb15.qb. The
 sign-off command renames such probes only for cells instantiated in the deck itself, and the
 whole-macro decks reach the columns through the macro's netlist. The stimulus writer now names
-the nodes of the drawn (even) columns v(xk.xcore.xc14.xb15_q), and the odd columns, which stay
-schematic, keep v(xk.xcore.xc15.xb15.q).
+the nodes of the drawn columns v(xk.xcore.xarray.xc14.xb15_q), and the columns that stay
+schematic keep v(xk.xcore.xarray.xc15.xb15.q).

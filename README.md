@@ -53,8 +53,8 @@ Every figure below comes from the schematic: hand-written cells, estimated wire 
 controller as kit transistor cells. None comes from an extracted column, because they were taken
 before the column was drawn. The macro's configuration now simulates the drawn columns from their
 extraction (see Drawn column), and its next run replaces this table. The figures are those of
-`signoff run signoff/karso.toml` in the CI run of a clean
-clone, at the typical corner and at the corner where each row is worst.
+`signoff run signoff/karso.toml` in the CI run of a clean clone, at the typical corner and at the
+corner where each row is worst.
 
 | Figure | Limit | Typical | Worst corner | Bench |
 |---|---|---|---|---|
@@ -137,13 +137,15 @@ benches and corners have not been run on it yet.
 A deck that instantiates the column itself probes its nodes as in the schematic
 (v(xcol.xb15.q), v(xcol.bl)), and the sign-off command renames them. The whole-macro decks reach
 the columns through the macro's netlist, where no renaming takes place, so they must name the
-nodes of the drawn (even) columns as the extraction does:
+nodes of the drawn columns as the extraction does. The drawn columns are the even columns of the
+whole array and, in the path benches, column 14 alone (the other even columns there are schematic
+slices):
 
 | Node | Name in a whole-macro deck |
 |---|---|
-| Q and QB of row r, column c (c even) | v(xk.xcore.xc{c}.xb{r}_q), v(xk.xcore.xc{c}.xb{r}_qb) |
-| BL and BLB of column c (c even) | v(xk.xcore.xc{c}.bl), v(xk.xcore.xc{c}.blb) |
-| Q and QB of row r, column c (c odd, schematic) | v(xk.xcore.xc{c}.xb{r}.q), v(xk.xcore.xc{c}.xb{r}.qb) |
+| Q and QB of row r, drawn column c | v(xk.xcore.xarray.xc{c}.xb{r}_q), v(xk.xcore.xarray.xc{c}.xb{r}_qb) |
+| BL and BLB of drawn column c | v(xk.xcore.xarray.xc{c}.bl), v(xk.xcore.xarray.xc{c}.blb) |
+| Q and QB of row r, schematic column c | v(xk.xcore.xarray.xc{c}.xb{r}.q), v(xk.xcore.xarray.xc{c}.xb{r}.qb) |
 
 ## Use
 
