@@ -118,21 +118,24 @@ The picture is made by `make picture` from the drawn column. The figures below c
 | fs_hot | 43.8 | 45.0 | 1.027 | 24.6 |
 
 The times run from the wordline's 50% point to a 100 mV split on the bitlines, in the column
-testbench `benches/column_bitline.sp`. Two whole-macro benches were run once each at ss_cold on
-the extracted column (`signoff sim signoff/karso.toml BENCH --corner ss_cold`), with the odd
-columns still schematic:
+testbench `benches/column_bitline.sp`. The two path benches were run once each at ss_cold with
+the far column (14) drawn and extracted (`signoff sim signoff/karso.toml BENCH --corner ss_cold`).
+The schematic figures are those of the CI run in Results, taken before the path benches were
+sliced and before bitline development was taken from the wordline's 50% point.
 
 | Figure at ss_cold | Schematic (CI) | Extracted column |
 |---|---|---|
-| read access, clock edge to Q (read_path) | 3.65 ns | 4.11 ns |
-| gated over ungated access, cell-limited | | 1.000 |
-| gated over ungated bitline development | 1.010 | 1.006 |
-| bitline split at SAE | | 1609 mV |
-| write of a gated cell (write_path) | 0.102 ns | 0.135 ns |
-| WDEN margin, precharge margin | | 0.92 ns, 0.68 ns |
+| read access, clock edge to Q (read_path) | 3.65 ns | 4.00 ns |
+| gated over ungated access, cell-limited | | 1.001 |
+| gated over ungated bitline development | 1.010 | 1.010 |
+| bitline split at SAE | | 1610 mV |
+| write of a gated cell (write_path) | 0.102 ns | 0.115 ns |
+| WDEN margin, precharge margin | | 0.93 ns, 0.70 ns |
 
-The stretch row of 4.0 ns of access is missed on the extracted column. The other whole-macro
-benches and corners have not been run on it yet.
+The stretch row of 4.0 ns of access is missed by 2 ps on the extracted column. Before the path
+benches were sliced, rw_pattern at tt read all 32 words with the eight drawn columns extracted,
+and hold_pattern at tt (checkerboard) kept all 32; its inverse was not run. The other corners and
+benches have not been run on the extracted column yet.
 
 A deck that instantiates the column itself probes its nodes as in the schematic
 (v(xcol.xb15.q), v(xcol.bl)), and the sign-off command renames them. The whole-macro decks reach
