@@ -132,10 +132,12 @@ sliced and before bitline development was taken from the wordline's 50% point.
 | write of a gated cell (write_path) | 0.102 ns | 0.115 ns |
 | WDEN margin, precharge margin | | 0.93 ns, 0.70 ns |
 
-The stretch row of 4.0 ns of access is missed by 2 ps on the extracted column. Before the path
-benches were sliced, rw_pattern at tt read all 32 words with the eight drawn columns extracted,
-and hold_pattern at tt (checkerboard) kept all 32; its inverse was not run. The other corners and
-benches have not been run on the extracted column yet.
+The stretch row of 4.0 ns of access is missed by 2 ps on the extracted column. rw_pattern at tt
+read all 32 words with the eight drawn columns extracted, in 381 s of analysis against 315 s for
+the schematic, run at the same time on the same machine. hold_pattern at tt (checkerboard) kept
+all 32 words at the tolerances it had before rw_pattern and hold_pattern moved to reltol 5e-3,
+and its inverse was not run. The other corners and benches have not been run on the extracted
+column yet.
 
 A deck that instantiates the column itself probes its nodes as in the schematic
 (v(xcol.xb15.q), v(xcol.bl)), and the sign-off command renames them. The whole-macro decks reach
