@@ -75,6 +75,12 @@ VGATED gated 0 {vdd}
 VSS vss 0 0
 VAWAKE awake 0 0
 
+* n-well of each half to the substrate, 128 cells of the estimate in leakage_terms, which puts it
+* above 1% of a cell's leakage at the hot corners
+.param nwell_area=2.4 nwell_perimeter=3.2
+XWELL_LOW vss low sky130_fd_pr__model__parasitic__diode_pd2nw area={128 * nwell_area} perim={128 * nwell_perimeter}
+XWELL_GATED vss gated sky130_fd_pr__model__parasitic__diode_pd2nw area={128 * nwell_area} perim={128 * nwell_perimeter}
+
 * rows 0 to 7 on VSS
 * the gated half with its footer bypassed is this same netlist, so its current stands for both
 XLOW low vss vss half

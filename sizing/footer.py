@@ -15,8 +15,12 @@ SHARES = 16
 
 ACCESS_LIFT = 0.05
 GATED_CUT = 0.60
+ARRAY_CUT = 0.30
 HOLD_SNM = 0.100
 SIGMA_COUNT = 3
+
+# narrowest clamp a footer share can hold, one for each of the 16 shares
+CLAMP_SHARE_WIDTH = 0.42
 
 # threshold mismatch of 13 mV at 0.84/0.15 (nfet) and 23 mV at 0.42/0.15 (pfet), scaled by gate area
 PELGROM_NFET = 0.013 * math.sqrt(0.84 * 0.15)
@@ -42,7 +46,10 @@ def numbers(data, path, low, high, length=None):
     key = path.split(".")[-1]
     if not isinstance(data, dict) or key not in data:
         raise InputError(f"{path}: missing field")
-    values = data[key]
+    return number_list(data[key], path, low, high, length)
+
+
+def number_list(values, path, low, high, length=None):
     if not isinstance(values, list) or not values:
         raise InputError(f"{path}: not a list of numbers")
     if length is not None and len(values) != length:
@@ -108,10 +115,15 @@ def load_corner(data, name):
 
     clamp = section(data, f"{path}.clamp")
     voltage = numbers(clamp, f"{path}.clamp.voltage", 0.0, 3.0)
+    lengths = numbers(clamp, f"{path}.clamp.lengths", 0.15, 20)
+    curves = clamp.get("current")
+    if not isinstance(curves, list) or len(curves) != len(lengths):
+        raise InputError(f"{path}.clamp.current: expected one curve for each of {len(lengths)} lengths")
     corner["clamp"] = {"width": number(clamp, f"{path}.clamp.width", 0.1, 100),
-                       "length": number(clamp, f"{path}.clamp.length", 0.15, 20),
+                       "lengths": lengths,
                        "voltage": voltage,
-                       "current": numbers(clamp, f"{path}.clamp.current", 0.0, 1.0, len(voltage))}
+                       "current": [number_list(curve, f"{path}.clamp.current[{index}]", 0.0, 1.0, len(voltage))
+                                   for index, curve in enumerate(curves)]}
 
     snm = section(data, f"{path}.hold_snm")
     vgnd = numbers(snm, f"{path}.hold_snm.vgnd", 0.0, 3.0)
@@ -139,10 +151,11 @@ def load_devices(path):
         if name not in corners:
             raise InputError(f"corners.{name}: missing corner")
     loaded = {name: load_corner(data, name) for name in CORNERS}
-    reference = loaded[CORNERS[0]]["footer"]["lengths"]
-    for name in CORNERS:
-        if loaded[name]["footer"]["lengths"] != reference:
-            raise InputError(f"corners.{name}.footer.lengths: differ from corners.{CORNERS[0]}")
+    for part in ("footer", "clamp"):
+        reference = loaded[CORNERS[0]][part]["lengths"]
+        for name in CORNERS:
+            if loaded[name][part]["lengths"] != reference:
+                raise InputError(f"corners.{name}.{part}.lengths: differ from corners.{CORNERS[0]}")
     return loaded
 
 
@@ -323,52 +336,73 @@ def choose(corners, options):
     # smallest gate area among lengths that close the window
     closing = [option for option in options if option["closes"]]
     if closing:
-        return min(closing, key=lambda option: option["width"] * option["length"]), False, 0.0, None
+        return min(closing, key=lambda option: option["width"] * option["length"]), None
 
-    # otherwise the footer is sized for access alone, a clamp holds vgnd under the snm limit, and
-    # the length with the best array cut wins, worst corner first, then the next worst
-    def clamped(option):
+    # otherwise the footer is sized for access alone, and a clamp, if one is needed, holds vgnd under
+    # the snm limit; among pairs with vgnd under the limit everywhere, the one meeting the array cut at
+    # most corners wins, then the best cut, worst corner first, then the smaller gate area
+    def score(option, clamp):
+        rows = corner_rows(corners, option, clamp)
+        kept = all(row["vgnd"] <= row["snm_high"] for row in rows)
+        met = sum(row["array_cut"] >= ARRAY_CUT for row in rows)
+        cuts = [round(cut, 3) for cut in sorted(row["array_cut"] for row in rows)]
+        area = option["width"] * option["length"] + (clamp["width"] * clamp["length"] if clamp else 0.0)
+        return kept, met, cuts, -area
+
+    entries = []
+    for option in options:
         option = dict(option, width=option["access_width"])
-        needed = clamp_width(corners, option)
-        clamp_corner = worst(needed)
-        rows = corner_rows(corners, option, needed[clamp_corner])
-        score = [round(cut, 3) for cut in sorted(row["array_cut"] for row in rows)]
-        return score, -option["width"] * option["length"], option, needed[clamp_corner], clamp_corner
-
-    best = max((clamped(option) for option in options), key=lambda entry: entry[:2])
-    return best[2], True, best[3], best[4]
+        for clamp in [None] + clamp_choices(corners, option):
+            entries.append((score(option, clamp), option, clamp))
+    best = max(entries, key=lambda entry: entry[0])
+    return best[1], best[2]
 
 
-def clamp_current(corner, vgnd):
+def clamp_current(corner, index, vgnd):
     # kit curve of the diode-connected clamp per um, interpolated in log current
     clamp = corner["clamp"]
-    voltage, current = clamp["voltage"], clamp["current"]
+    voltage, current = clamp["voltage"], clamp["current"][index]
     if vgnd <= voltage[0]:
         return current[0] / clamp["width"]
-    for index in range(1, len(voltage)):
-        if vgnd <= voltage[index]:
-            fraction = (vgnd - voltage[index - 1]) / (voltage[index] - voltage[index - 1])
-            logarithm = (math.log(max(current[index - 1], 1e-30)) * (1 - fraction)
-                         + math.log(max(current[index], 1e-30)) * fraction)
+    for point in range(1, len(voltage)):
+        if vgnd <= voltage[point]:
+            fraction = (vgnd - voltage[point - 1]) / (voltage[point] - voltage[point - 1])
+            logarithm = (math.log(max(current[point - 1], 1e-30)) * (1 - fraction)
+                         + math.log(max(current[point], 1e-30)) * fraction)
             return math.exp(logarithm) / clamp["width"]
     return current[-1] / clamp["width"]
 
 
-def clamp_width(corners, option):
-    # clamp width that holds vgnd at the snm limit of every corner beside the footer
+def clamp_width(corners, option, index):
+    # clamp width at one length that holds vgnd at the snm limit of every corner beside the footer
     needed = {}
     for name, corner in corners.items():
         high = snm_vgnd(corner)
         excess = (GATED_CELLS * cell_ground_current(corner, high)
                   - footer_off_current(corner, option["index"], option["width"], high))
-        needed[name] = max(excess, 0.0) / clamp_current(corner, high)
+        needed[name] = max(excess, 0.0) / clamp_current(corner, index, high)
     return needed
 
 
-def corner_rows(corners, option, clamp=0.0):
+def clamp_choices(corners, option):
+    # one clamp at each length, sized where vgnd runs highest, no narrower than a drawable share
+    choices = []
+    for index, length in enumerate(corners[CORNERS[0]]["clamp"]["lengths"]):
+        needed = clamp_width(corners, option, index)
+        corner = worst(needed)
+        if needed[corner] <= 0:
+            continue
+        choices.append({"index": index, "length": length, "corner": corner, "needed": needed[corner],
+                        "width": max(needed[corner], SHARES * CLAMP_SHARE_WIDTH)})
+    return choices
+
+
+def corner_rows(corners, option, clamp=None):
     rows = []
     for name, corner in corners.items():
-        extra = (lambda vgnd, corner=corner: clamp * clamp_current(corner, vgnd)) if clamp else None
+        extra = None
+        if clamp:
+            extra = lambda vgnd, corner=corner: clamp["width"] * clamp_current(corner, clamp["index"], vgnd)
         vgnd = hold_vgnd(corner, option["index"], option["width"], extra)
         low, high = cut_vgnd(corner), snm_vgnd(corner)
         rows.append({"corner": name, "width": option["width"], "share": option["width"] / SHARES,
@@ -406,18 +440,18 @@ def main(argv=None):
 
     lengths = corners[CORNERS[0]]["footer"]["lengths"]
     options = [size_at_length(corners, index) for index in range(len(lengths))]
-    chosen, clamped, clamp, clamp_corner = choose(corners, options)
+    chosen, clamp = choose(corners, options)
     rows = corner_rows(corners, chosen, clamp)
     print(table(rows))
 
     closes = all(row["in_window"] for row in rows)
     print()
-    if clamped and clamp > 0:
-        geometry = corners[CORNERS[0]]["clamp"]
+    if clamp:
         print(f"no footer length closes the window alone: footer sized for access, with a diode-connected "
-              f"nfet_01v8 clamp of W = {clamp:.3g} um total at L = {geometry['length']} um ({clamp_corner}), "
+              f"nfet_01v8 clamp of W = {clamp['width']:.3g} um total ({clamp['width'] / SHARES:.3g} um a share) "
+              f"at L = {clamp['length']} um, {clamp['needed']:.3g} um needed at {clamp['corner']}; "
               f"hold VGND above includes the clamp")
-    elif clamped:
+    elif not chosen["closes"]:
         print("no footer length closes the window alone: footer sized for access, no clamp needed "
               "for the SNM limit")
     print(f"access width {chosen['access_width']:.1f} um ({chosen['access_corner']}), "
@@ -434,7 +468,9 @@ def main(argv=None):
     result = {"pull_up_width": pull_up["width"], "pull_up_length": pull_up["length"],
               "width": round(chosen["width"], 3), "share_width": round(chosen["width"] / SHARES, 3),
               "length": chosen["length"], "window_closes": closes,
-              "clamp_width": round(clamp, 4), "clamp_length": corners[CORNERS[0]]["clamp"]["length"],
+              "clamp_width": round(clamp["width"], 4) if clamp else 0.0,
+              "clamp_share_width": round(clamp["width"] / SHARES, 4) if clamp else 0.0,
+              "clamp_length": clamp["length"] if clamp else None,
               "access_corner": chosen["access_corner"], "hold_corner": chosen["hold_corner"],
               "corners": {row["corner"]: {key: (None if isinstance(value, float) and not math.isfinite(value)
                                                 else round(value, 6) if isinstance(value, float) else value)

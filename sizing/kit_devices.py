@@ -21,7 +21,7 @@ CORNERS = {
 FOOTER_LENGTHS = [0.15, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 4.0]
 FOOTER_WIDTH = 5.0
 CLAMP_WIDTH = 1.0
-CLAMP_LENGTH = 0.5
+CLAMP_LENGTHS = [0.5, 1.0, 2.0, 4.0, 8.0]
 STRIP = 0.29
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -166,9 +166,11 @@ def build_deck(process, vdd, temp, folder, cell):
     lines.append(cell_device("R_access", "rb", "vdd", "rq", "0", cell["access"]))
     lines.append(cell_device("R_pull_down", "rq", "vdd", "0", "0", cell["pull_down"]))
 
-    # diode-connected clamp candidate
+    # diode-connected clamp candidates, each source on its own ammeter
     lines.append("VK k 0 0")
-    lines.append(device("K", "nfet", "k", "k", "0", "0", CLAMP_WIDTH, CLAMP_LENGTH))
+    for index, length in enumerate(CLAMP_LENGTHS):
+        lines.append(f"VKS{index} ks{index} 0 0")
+        lines.append(device(f"K{index}", "nfet", "k", "k", f"ks{index}", "0", CLAMP_WIDTH, length))
 
     # hold transfer curves of one cell half, nominal and with gate offsets standing for threshold shifts
     lines.append("VIN in 0 0")
@@ -224,7 +226,7 @@ def build_deck(process, vdd, temp, folder, cell):
         "op",
         f"print -i(VRB) > {out('read.txt')}",
         f"dc VK 0 {vdd} {SWEEP_STEP}",
-        f"wrdata {out('clamp.txt')} i(VK)",
+        f"wrdata {out('clamp.txt')} " + " ".join(f"i(VKS{i})" for i in range(len(CLAMP_LENGTHS))),
     ]
     for index, vgnd in enumerate(vgnd_points):
         commands += [
@@ -435,9 +437,10 @@ def extract_corner(name, folder, cell):
         "junction": {"floor": float(f"{substrate[0]:.5g}"),
                      "sink": float(f"{substrate[-1] - substrate[0]:.5g}")},
         "hold_snm": hold_snm(folder, vgnd_points),
-        "clamp": {"width": CLAMP_WIDTH, "length": CLAMP_LENGTH,
+        "clamp": {"width": CLAMP_WIDTH, "lengths": CLAMP_LENGTHS,
                   "voltage": [round(float(v), 4) for v in clamp[::5, 0]],
-                  "current": [float(f"{abs(i):.5g}") for i in clamp[::5, 1]]},
+                  "current": [[float(f"{abs(i):.5g}") for i in clamp[::5, 1 + index]]
+                              for index in range(len(CLAMP_LENGTHS))]},
         "cell_leakage": {"vgnd": [round(float(v), 4) for v in leakage[:, 0]],
                          "current": [float(f"{i:.5g}") for i in supply],
                          "substrate": [float(f"{i:.5g}") for i in substrate],
