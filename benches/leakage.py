@@ -12,6 +12,7 @@ HALVES = {"xlow": "ungated", "xgated": "gated"}
 ROWS = 8
 COLUMNS = 16
 FOOTER_SHARES = 16
+DEVICES_PER_SHARE = 2
 
 CELL_NODE = re.compile(r"^(?:v\()?(xlow|xgated)\.xr(\d+)\.x(\d+)\.(q|qb)\)?$")
 
@@ -98,8 +99,8 @@ def check_cells(values, supply, vgnd):
 def gmin_current(nodes, half, supply, vgnd):
     """Largest current that gmin can carry in one half, from every junction's voltage.
 
-    ngspice puts gmin across each drain and source junction of a MOSFET and nowhere else in a
-    static circuit, so the sum of gmin times each junction voltage bounds its share.
+    ngspice puts gmin across each drain and source junction of a MOSFET and across each diode, and
+    nowhere else in a static circuit, so the sum of gmin times each junction voltage bounds its share.
     """
     ground = vgnd if half == "xgated" else 0.0
     volts = 0.0
@@ -111,8 +112,10 @@ def gmin_current(nodes, half, supply, vgnd):
             volts += abs(supply - q) + abs(supply - qb)
             volts += abs(q) + abs(qb) + 2 * abs(ground)
             volts += 2 * abs(supply) + abs(q) + abs(qb)
+    # n-well diode of the half, then the footer and clamp drains of each share
+    volts += abs(supply)
     if half == "xgated":
-        volts += FOOTER_SHARES * abs(vgnd)
+        volts += FOOTER_SHARES * DEVICES_PER_SHARE * abs(vgnd)
     return volts
 
 

@@ -70,6 +70,53 @@ def test_hold_width_known_answer():
     assert footer.hold_vgnd(corner, 0, expected) == pytest.approx(high, abs=1e-6)
 
 
+def test_clamp_width_known_answer():
+    corners = footer.load_devices(CASE)
+    corner = corners["tt"]
+    high = footer.snm_vgnd(corner)
+
+    # 1 nA at 0.5 V and 1 uA at 1.0 V on a log scale give 10^-6.5 A at 0.9167 V
+    assert footer.clamp_current(corner, 0, high) == pytest.approx(10 ** -6.5, rel=1e-6)
+
+    option = dict(footer.size_at_length(corners, 0), width=5.0)
+    excess = 128 * footer.cell_ground_current(corner, high) - footer.footer_off_current(corner, 0, 5.0, high)
+    needed = footer.clamp_width(corners, option, 0)
+    assert needed["tt"] == pytest.approx(excess / 10 ** -6.5, rel=1e-6)
+
+    # below sixteen drawable shares the clamp is widened to them, above it is kept
+    choice = footer.clamp_choices(corners, option)[0]
+    assert needed[choice["corner"]] < 16 * 0.42
+    assert choice["width"] == pytest.approx(16 * 0.42)
+    for name in footer.CORNERS:
+        corners[name]["clamp"]["current"][0] = [value / 1000 for value in corners[name]["clamp"]["current"][0]]
+    choice = footer.clamp_choices(corners, option)[0]
+    assert choice["width"] == pytest.approx(1000 * needed[choice["corner"]], rel=1e-6)
+    assert choice["width"] > 16 * 0.42
+
+
+def test_clamp_holds_vgnd_lower():
+    corners = footer.load_devices(CASE)
+    option = dict(footer.size_at_length(corners, 0), width=5.0)
+    bare = footer.corner_rows(corners, option)
+    clamp = {"index": 0, "width": 16 * 0.42}
+    clamped = footer.corner_rows(corners, option, clamp)
+    wider = footer.corner_rows(corners, option, dict(clamp, width=2 * clamp["width"]))
+    for first, second, third in zip(bare, clamped, wider):
+        assert third["vgnd"] < second["vgnd"] < first["vgnd"]
+
+
+def test_clamp_curves_must_match_lengths(tmp_path, capsys):
+    data = load_case()
+    data["corners"]["ff_hot"]["clamp"]["lengths"] = [0.5, 8.0]
+    assert footer.main([write(tmp_path, data), "--out", str(tmp_path / "out.json")]) != 0
+    assert "corners.ff_hot.clamp.current: expected one curve for each of 2 lengths" in capsys.readouterr().err
+
+    data = load_case()
+    data["corners"]["sf_hot"]["clamp"]["current"][0].append(1e-5)
+    assert footer.main([write(tmp_path, data), "--out", str(tmp_path / "out.json")]) != 0
+    assert "corners.sf_hot.clamp.current[0]: 4 values, expected 3" in capsys.readouterr().err
+
+
 def test_junction_floor_limits_the_cut():
     corners = footer.load_devices(CASE)
     corner = corners["tt"]
