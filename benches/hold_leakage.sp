@@ -77,7 +77,7 @@ VAWAKE awake 0 0
 
 * n-well of each half to the substrate, 128 cells of the estimate in leakage_terms, which puts it
 * above 1% of a cell's leakage at the hot corners
-.param nwell_area=2.17 nwell_perimeter=2.38
+.param nwell_area=2.29 nwell_perimeter=2.49
 XWELL_LOW vss low sky130_fd_pr__model__parasitic__diode_pd2nw area={128 * nwell_area} perim={128 * nwell_perimeter}
 XWELL_GATED vss gated sky130_fd_pr__model__parasitic__diode_pd2nw area={128 * nwell_area} perim={128 * nwell_perimeter}
 

@@ -12,7 +12,7 @@ HALVES = {"xlow": "ungated", "xgated": "gated"}
 ROWS = 8
 COLUMNS = 16
 FOOTER_SHARES = 16
-DEVICES_PER_SHARE = 2
+DEVICES_PER_SHARE = 1
 
 CELL_NODE = re.compile(r"^(?:v\()?(xlow|xgated)\.xr(\d+)\.x(\d+)\.(q|qb)\)?$")
 
@@ -112,7 +112,7 @@ def gmin_current(nodes, half, supply, vgnd):
             volts += abs(supply - q) + abs(supply - qb)
             volts += abs(q) + abs(qb) + 2 * abs(ground)
             volts += 2 * abs(supply) + abs(q) + abs(qb)
-    # n-well diode of the half, then the footer and clamp drains of each share
+    # n-well diode of the half, then the drain of each footer share
     volts += abs(supply)
     if half == "xgated":
         volts += FOOTER_SHARES * DEVICES_PER_SHARE * abs(vgnd)

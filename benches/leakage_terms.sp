@@ -2,9 +2,9 @@ hold leakage of one gated cell by mechanism, at VGND = 0 and at the hold VGND
 .include ../cells/bitcell.spice
 .include ../cells/footer_share.spice
 
-* n-well of one drawn cell: a strip 2.05 um wide along the column, 1.06 um of cell height, its two
+* n-well of one drawn cell: a strip 2.05 um wide along the column, 1.115 um of cell height, its two
 * long edges and a share of the strip ends
-.param nwell_area=2.17 nwell_perimeter=2.38
+.param nwell_area=2.29 nwell_perimeter=2.49
 
 * gated half, checkerboard, wordlines off, bitlines held at VDD
 .subckt row_even vdd vgnd vss
@@ -83,30 +83,30 @@ XR7 vdd vgnd vss row_odd
 .subckt split vdd q qb vgnd up_source down_source access_source gidl_n gidl_p high_n low_n junction_p
 
 * channels, Q high and QB low
-XC_PL q qb vdd gidl_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=1e-6 as=1e-6 pd=0 ps=0
-XC_PR qb q up_source gidl_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=1e-6 as=1e-6 pd=0 ps=0
-XC_NL q qb down_source gidl_n sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=1e-6 as=1e-6 pd=0 ps=0
-XC_NR qb q vgnd gidl_n sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=1e-6 as=1e-6 pd=0 ps=0
+XC_PL q qb vdd gidl_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=1e-6 as=1e-6 pd=0 ps=0
+XC_PR qb q up_source gidl_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=1e-6 as=1e-6 pd=0 ps=0
+XC_NL q qb down_source gidl_n sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=1e-6 as=1e-6 pd=0 ps=0
+XC_NR qb q vgnd gidl_n sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=1e-6 as=1e-6 pd=0 ps=0
 XC_AL vdd 0 q gidl_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1e-6 as=1e-6 pd=0 ps=0
 XC_AR vdd 0 access_source gidl_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1e-6 as=1e-6 pd=0 ps=0
 
 * n+ junctions of the nodes at VDD: Q and both bitline drains
-XJ_NL_D q q q high_n sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12075 as=1e-6 pd=1.165 ps=0
-XJ_AL_S q q q high_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12075 as=1e-6 pd=1.165 ps=0
-XJ_AL_D vdd vdd vdd high_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=1e-6 pd=1 ps=0
-XJ_AR_D vdd vdd vdd high_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=1e-6 pd=1 ps=0
+XJ_NL_D q q q high_n sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.0845 as=1e-6 pd=0.875 ps=0
+XJ_AL_S q q q high_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0845 as=1e-6 pd=0.875 ps=0
+XJ_AL_D vdd vdd vdd high_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1449 as=1e-6 pd=1.11 ps=0
+XJ_AR_D vdd vdd vdd high_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1449 as=1e-6 pd=1.11 ps=0
 
 * n+ junctions of the nodes at VGND: QB and both pull-down sources
-XJ_NR_D qb qb qb low_n sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12075 as=1e-6 pd=1.165 ps=0
-XJ_AR_S qb qb qb low_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12075 as=1e-6 pd=1.165 ps=0
-XJ_NL_S vgnd vgnd vgnd low_n sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=1e-6 pd=1.13 ps=0
-XJ_NR_S vgnd vgnd vgnd low_n sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=1e-6 pd=1.13 ps=0
+XJ_NR_D qb qb qb low_n sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.0845 as=1e-6 pd=0.875 ps=0
+XJ_AR_S qb qb qb low_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0845 as=1e-6 pd=0.875 ps=0
+XJ_NL_S vgnd vgnd vgnd low_n sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.07975 as=1e-6 pd=0.84 ps=0
+XJ_NR_S vgnd vgnd vgnd low_n sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.07975 as=1e-6 pd=0.84 ps=0
 
 * p+ junctions in the n-well
-XJ_PL_D q q q junction_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=1e-6 pd=1.42 ps=0
-XJ_PR_D qb qb qb junction_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=1e-6 pd=1.42 ps=0
-XJ_PL_S vdd vdd vdd junction_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.0609 as=1e-6 pd=0.71 ps=0
-XJ_PR_S vdd vdd vdd junction_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.0609 as=1e-6 pd=0.71 ps=0
+XJ_PL_D q q q junction_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=1e-6 pd=1.42 ps=0
+XJ_PR_D qb qb qb junction_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=1e-6 pd=1.42 ps=0
+XJ_PL_S vdd vdd vdd junction_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=1e-6 pd=0.71 ps=0
+XJ_PR_S vdd vdd vdd junction_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.0609 as=1e-6 pd=0.71 ps=0
 .ends
 
 * supplies, footer off

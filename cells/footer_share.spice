@@ -1,12 +1,10 @@
-* one sixteenth of the sleep footer and of its clamp
+* one sixteenth of the sleep footer
 .subckt footer_share VGND AWAKE VSS
 
-* 50 mV access lift at ff_hot, w and l from make build/sizing/footer.json (86.4 um total at 0.25 um)
-XF VGND AWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=5.40 l=0.25 ad=1.566 as=1.566 pd=11.38 ps=11.38
+* junction areas from the drawn column, written by layout/column.py --update
 
-* diode-connected clamp, off in access, which holds VGND in hold where it runs highest (fs_hot)
-* without it the drawn cell areas let VGND reach 1.29 V at fs_hot, and every gated cell loses its data
-* the narrowest share at the longest swept length, because any drawable clamp pins VGND well below
-* the hold SNM limit and a weaker one keeps more of the cut
-XC VGND VGND VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 50 mV access lift at ff_hot, w and l from make build/sizing/footer.json with the 0.42/0.5 pull-up and
+* 0.55 um pull-down (73.2 um total at 0.25 um, the least leaky length for that lift)
+* no clamp: with these cells VGND in hold peaks near 0.6 V at ss_cold and stays near 40 mV at fs_hot
+XF VGND AWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=4.57 l=0.25 ad=0.7068 as=1.0374 pd=5.8 ps=8.66
 .ends

@@ -18,7 +18,7 @@ CORNERS = {
     "fs_hot": ("fs", 1.62, 125.0),
 }
 
-FOOTER_LENGTHS = [0.15, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 4.0]
+FOOTER_LENGTHS = [0.15, 0.2, 0.25, 0.3, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 4.0]
 FOOTER_WIDTH = 5.0
 CLAMP_WIDTH = 1.0
 CLAMP_LENGTHS = [0.5, 1.0, 2.0, 4.0, 8.0]

@@ -88,9 +88,9 @@ def test_wrapped_vector_names_are_read(tmp_path):
     assert printed(result.stdout)["cells_checked"] == 256
 
 
-# junction volts per held cell are 5 VDD + 3 VGND, the n-well diode of each half adds VDD, and the
-# footer and clamp of each share add VGND each
-GATED_VOLTS = 128 * (5 * SUPPLY + 3 * 0.5) + SUPPLY + 16 * 2 * 0.5
+# junction volts per held cell are 5 VDD + 3 VGND, the n-well diode of each half adds VDD, and each
+# footer share adds VGND
+GATED_VOLTS = 128 * (5 * SUPPLY + 3 * 0.5) + SUPPLY + 16 * 0.5
 UNGATED_VOLTS = 128 * 5 * SUPPLY + SUPPLY
 
 
