@@ -19,12 +19,272 @@ tt, ss_cold, ff_hot and sf_hot in the sizing model. The longer pull-up also ease
 fs_hot leakage cut
 ------------------
 
-At fs_hot (the corner of the leaky pull-ups in this PDK) no pull-up length reaches a 60% gated-half
-cut at any VGND that keeps the hold SNM. With 0.35 um pull-ups the off pull-up (53 pA a cell, cut
-only through DIBL) and about 33 pA a cell of junction leakage from the n+ nodes at VDD to the
-substrate, which the footer cannot cut, hold the gated cut near 22% in the sizing model. This row
-stays open with its figure. A further step needs less diffusion on the nodes that sit at VDD in
-hold, or a pull-up with a higher threshold, which the specification does not allow.
+At fs_hot (the corner of the leaky pull-ups in this PDK) the cut of the array hold leakage stays far
+below 30%. A footer can only cut current that flows through VGND. The rest flows from the nodes at
+VDD (the high storage node and both bitline drains) straight into the substrate, or from the n-well
+into the p+ drain of the low node, which a raised VGND barely reverse-biases less. The leakage_terms
+bench splits one gated cell's hold current (wordline low, bitlines at VDD) into these mechanisms,
+each on its own devices and ammeters, and their sum closes on the whole cell within 0.01%. The
+figures below come from the schematic with the kept cell (0.42/0.5 pull-ups, 0.55/0.15
+pull-downs, drawn junction areas), ``signoff sim signoff/karso.toml leakage_terms --corner C``,
+VGND at 0, pA a cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Off pull-up channel
+     - Off pull-down channel
+     - Off access channels
+     - GIDL
+     - n+ junctions at VDD
+     - p+ junctions
+     - Through VGND
+     - Without the pull-up channel
+   * - tt
+     - 0.531
+     - 0.0002
+     - 0.086
+     - 0.035
+     - 0.408
+     - 0.002
+     - 0.001
+     - 99.7%
+     - 99.6%
+   * - ss_cold
+     - 0.147
+     - 0
+     - 0.0001
+     - 0
+     - 0.146
+     - 0
+     - 0
+     - 100.0%
+     - 100.0%
+   * - ff_hot
+     - 173.7
+     - 0.94
+     - 71.5
+     - 73.8
+     - 0.92
+     - 19.3
+     - 7.3
+     - 88.9%
+     - 88.3%
+   * - sf_hot
+     - 209.3
+     - 0.11
+     - 97.0
+     - 85.4
+     - 0.15
+     - 19.3
+     - 7.3
+     - 90.8%
+     - 90.7%
+   * - fs_hot
+     - 33.9
+     - 3.74
+     - 2.62
+     - 0.82
+     - 0.11
+     - 19.3
+     - 7.3
+     - 43.0%
+     - 32.0%
+
+At the hold VGND of each corner the same bench gives the figures below. The n+ junctions of the
+nodes at VGND (the low storage node and both pull-down sources) then carry part of the cell current
+straight to the substrate, beside the footer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold VGND
+     - Cell
+     - n+ junctions at VGND
+     - Cut of the cell
+   * - tt
+     - 367 mV
+     - 0.030
+     - 0.001
+     - 94.4%
+   * - ss_cold
+     - 588 mV
+     - 0.0002
+     - 0
+     - 99.9%
+   * - ff_hot
+     - 295 mV
+     - 43.0
+     - 13.0
+     - 75.2%
+   * - sf_hot
+     - 296 mV
+     - 46.9
+     - 13.0
+     - 77.6%
+   * - fs_hot
+     - 55 mV
+     - 32.4
+     - 9.2
+     - 4.3%
+
+The last two columns of the first table are the largest share of the cell current that any footer
+could cut. At
+fs_hot, 57% of the cell current is n+ junction current at VDD and 21% is the p+ drain of the low
+node, which a raised VGND cuts only as it nears VDD. A 60% cut of the gated half, which a 30% cut of
+the array needs, is therefore out of reach at fs_hot for a 6T cell behind an nfet footer in this
+PDK. With the 0.35 um pull-ups of the drawn cell before the attempts below, the same bench gave
+88.8 pA a cell at fs_hot, of which 52.6 pA was the off pull-up channel (cut only through DIBL) and
+27.5 pA the junctions at VDD, so 77.3% flowed through VGND but only 18.0% without the pull-up.
+
+The n-well of the array leaks to the substrate in both halves alike. The drawn cell has an n-well
+strip 2.05 um wide along the column, 2.29 um2 and 2.49 um of edge a cell, and the kit's n-well diode
+(sky130_fd_pr__model__parasitic__diode_pd2nw) gives 2.94 pA a cell at the hot corners, against
+0.00001 pA at tt. That is 1.7% of a cell at ff_hot, 1.4% at sf_hot and 8.7% at fs_hot, so
+hold_leakage carries it in both halves.
+
+Design attempts at the fs_hot cut
+---------------------------------
+
+Three changes were tried on the drawn junction areas, each aimed at the fs_hot cut. Each line below
+is ``signoff sim signoff/karso.toml hold_leakage --corner C --samples 0`` at every corner, on the
+schematic, with the footer off. The cut is that of the array against the footer-bypassed array, and
+the leakage is that of the whole array of 256 cells with the footer off, n-well included, in pA.
+Where two designs meet the rows, the one with the lower absolute leakage is kept, because a cut
+must never come from a leakier ungated half.
+
+The starting point was the drawn cell with 0.35 um pull-ups and 0.84 um pull-downs, footer
+86.4/0.25 um. On the drawn areas VGND rose to 1.29 V at fs_hot and all 128 gated cells lost their
+data, so a diode-connected nfet_01v8 clamp (0.42/8 um in each of the 16 footer shares, the weakest
+that the sizing script could draw) was added. Any drawable clamp pins VGND in subthreshold, far
+below the hold SNM limit, so it costs cut at every corner.
+
+Attempt 1 swept the pull-up length on the drawn areas, with and without the clamp. Attempt 2
+narrowed the pull-down, and with it the storage-node diffusion, on the 0.5 um pull-up, with the
+read SNM as the bound. Attempt 3 swept the footer length again in finer steps (0.15, 0.2, 0.25,
+0.3 and 0.35 um and the longer ones) for the hot corners, and sized the footer width for the read
+current of the narrower cell. The footer stays at 0.25 um, the least leaky length for a 50 mV
+access lift, and narrows to 73.2 um (4.57 um a share), which raises VGND at the hot corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Cut tt
+     - Cut ss_cold
+     - Cut ff_hot
+     - Cut sf_hot
+     - Cut fs_hot
+     - Array tt
+     - Array ss_cold
+     - Array ff_hot
+     - Array sf_hot
+     - Array fs_hot
+   * - start: pull-up 0.35, pull-down 0.84, footer 86.4, clamp
+     - 38.2%
+     - 45.9%
+     - 33.0%
+     - 33.2%
+     - 6.2%
+     - 272
+     - 69.4
+     - 48,800
+     - 39,300
+     - 22,000
+   * - 1: pull-up 0.25, clamp
+     - 38.9%
+     - 46.5%
+     - 20.4%
+     - 32.7%
+     - 7.9%
+     - 499
+     - 132
+     - 127,600
+     - 41,900
+     - 184,900
+   * - 1: pull-up 0.5, clamp
+     - 35.0%
+     - 42.9%
+     - 34.0%
+     - 33.3%
+     - 2.5%
+     - 107
+     - 22.0
+     - 44,700
+     - 39,000
+     - 10,600
+   * - 1: pull-up 0.5, no clamp
+     - 47.1%
+     - 47.9%
+     - 39.0%
+     - 36.4%
+     - 2.6%
+     - 87.2
+     - 20.1
+     - 41,400
+     - 37,200
+     - 10,600
+   * - 1: pull-up 0.7, no clamp
+     - 48.0%
+     - 48.7%
+     - 39.0%
+     - 36.4%
+     - 2.4%
+     - 123
+     - 32.6
+     - 41,400
+     - 37,200
+     - 10,000
+   * - 2: pull-up 0.5, pull-down 0.64
+     - 46.9%
+     - 47.9%
+     - 36.8%
+     - 36.7%
+     - 1.8%
+     - 78.1
+     - 20.1
+     - 33,600
+     - 35,900
+     - 9,840
+   * - 2: pull-up 0.5, pull-down 0.55
+     - 46.6%
+     - 47.9%
+     - 35.3%
+     - 36.7%
+     - 1.5%
+     - 73.0
+     - 20.1
+     - 29,200
+     - 34,400
+     - 9,250
+   * - 3: as 2, footer 73.2 (kept)
+     - 47.1%
+     - 47.9%
+     - 37.0%
+     - 38.3%
+     - 2.0%
+     - 72.3
+     - 20.1
+     - 28,500
+     - 33,600
+     - 9,240
+
+The 0.25 um pull-up without a clamp lost every gated cell at ff_hot and fs_hot. With the clamp its
+fs_hot cut is the highest seen, 7.9%, but the ff_hot cut falls to 20.4% and the array leaks eight
+times more at fs_hot than with the 0.35 um pull-up. The 0.35 um pull-up with the clamp meets the other corners with a 6.2% cut at
+fs_hot, at 2.4 times the leakage of the kept design there and 3.8 times at tt. From 0.5 um up the
+off pull-up leaks less than the junctions at fs_hot, VGND stays near 40 mV there and the clamp is
+no longer needed, and without it VGND rises at every other corner. The 0.7 um pull-up leaks 6% less
+at fs_hot but 41% more at tt and 62% more at ss_cold than 0.5 um, so 0.5 um was kept. Each narrower
+pull-down lowers the leakage at every hot corner and lowers the fs_hot cut too, because it takes
+away pull-down channel current that a raised VGND could cut and leaves the bitline junctions. The
+kept design has the lowest array leakage of all at every corner, and its fs_hot cut is 2.0%.
+Every row but the last was run with the footer share's estimated junction areas, the last with
+those of the drawn footer, which are smaller. With the estimated areas the kept design gave 36.0% at
+ff_hot, 37.5% at sf_hot and 1.6% at fs_hot, and the same figures within 0.1 point elsewhere.
 
 Read current and footer width
 -----------------------------
@@ -32,7 +292,9 @@ Read current and footer width
 The first estimate of 60 uA a cell put the footer near 80 um at L = 0.5 um. The kit gives 190 uA
 a cell at ff_hot, and the footer sized for a 50 mV lift is 86.4 um at L = 0.25 um (5.40 um a
 share). Shorter footers leak much more per square (L = 0.15 um leaks 18 times more a micron than
-0.25 um at ff_hot), so the sizing script picks the length by leakage margin.
+0.25 um at ff_hot), so the sizing script picks the length by leakage margin. With the 0.55 um
+pull-downs of the kept cell the read current is lower, and the footer for the same lift is 73.2 um
+(4.57 um a share).
 
 Cells flipped after their write
 -------------------------------
@@ -234,3 +496,40 @@ the source junction leaks to the body and cancels the channel current at the sou
 channel current is now taken at the drain, less the drain junction current. At ss_cold the held
 cell's current is almost all gate-induced drain leakage of the off pull-up into its well, so the
 script fits that term as its own.
+
+Retention on the drawn junction areas
+-------------------------------------
+
+With the junction areas of the drawn cell (bitline and ground contacts shared with the mirrored
+row, storage node merged) and 0.35 um pull-ups, hold_leakage at fs_hot found VGND at 1.29 V and all
+128 gated cells at mid-rail. The halved pull-down sources and merged storage nodes leave less n+
+diffusion on VGND to sink the cell current into the substrate, and at fs_hot the off pull-ups feed
+VGND faster than the footer and those junctions carry it away. A diode-connected clamp in each
+footer share first held VGND at 290 mV there. The fix that was kept is the 0.5 um pull-up with the
+0.55 um pull-down, which cut the current into VGND at fs_hot from 68.6 to 14.6 pA a cell, so VGND
+settles near 55 mV with no clamp, and at most 588 mV (ss_cold) at any corner.
+
+Junctions of zero area in ngspice
+---------------------------------
+
+The first run of leakage_terms summed its mechanisms to 106% of the whole cell at tt and 120% at
+ss_cold. A BSIM4 junction with exactly zero area and perimeter carries 1e-14 A in ngspice, which is
+more than a cold cell leaks, and each channel copy had two of them. The copies now have junctions
+of 1e-6 um2, which carry only gmin, and the sum closes within 0.01% at every corner.
+
+gmin in the mechanism bench
+---------------------------
+
+At ss_cold the held cell at the hold VGND draws about 0.1 fA, so a gmin of 1e-18 S across its
+twelve junctions was 8.8% of it. leakage_terms runs with gmin of 1e-20 S, which converges with the
+whole gated half in the matrix. An absolute tolerance of 1e-20 A was also tried, and its operating
+point did not converge.
+
+Clamp choice in the sizing script
+---------------------------------
+
+When the sizing script first chose among footer lengths with a clamp, it ranked them by the array
+cut of the worst corner alone, and picked a 592 um footer at 2 um, which raised the fs_hot cut of
+its model from 7.0% to 12.5% and dropped sf_hot to 25.6%. The script now ranks first by the number
+of corners that meet the 30% array cut, then by the cuts from the worst corner up, then by gate
+area, and it sizes a clamp at each swept length no narrower than 0.42 um a share.

@@ -140,3 +140,27 @@ of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part i
        the first edge is falling edge 3, which samples SLEEP low before edge 0.
      - hold_pattern and hold_pattern_settled both stop the clock this way and read in the first
        slot after wake
+   * - R16
+     - blocking
+     - Hold at fs_hot. The off pull-up, cut only through DIBL, and the n+ junctions of the nodes
+       at VDD, which no footer reaches, hold the gated half's cut near 15% and the array's near
+       8%.
+     - The leakage_terms bench measures each mechanism on its own devices at every corner and
+       prints the share a footer could cut. Three design attempts at the fs_hot cut are recorded
+       in the design notes, and the one with the lowest array leakage is kept.
+     - leakage_terms bench, leakage_terms_closure row, hold_leakage_cut row (fs_hot in the
+       pending list)
+   * - R17
+     - serious
+     - Junction areas of isolated devices in the bitcell. With the drawn areas VGND at fs_hot
+       rose to 1.29 V and all 128 gated cells lost their data.
+     - The bitcell takes its junction areas from the drawn cell. The window was derived again
+       on them, and the 0.5 um pull-up keeps VGND below 0.6 V at every corner without a clamp.
+     - hold_leakage, hold_snm, hold_snm_cold_skewed, hold_pattern_settled and
+       hold_pattern_settled_cold_skewed rows
+   * - R23
+     - note
+     - The n-well of the array leaks to the substrate in both halves and lowers the cut.
+     - Estimated from the drawn n-well with the kit's diode model, it is 1.4 to 8.7% of a cell at
+       the hot corners, so hold_leakage carries it in both halves.
+     - leakage_terms (nwell_share_pct), hold_leakage
