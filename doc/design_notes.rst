@@ -14,7 +14,9 @@ tt, 56% at ff_hot and 48% at fs_hot, so the 60% gated-half cut needed for a 30% 
 of reach at the hot corners. With 0.35 um pull-ups the nmos terms dominate, and they fall fast with
 VGND through negative gate drive and body effect. The footer sizing run with a pull-up of 0.15,
 0.25, 0.35 and 0.5 um gave the best overall result at 0.35 um, which now meets a 30% array cut at
-tt, ss_cold, ff_hot and sf_hot in the sizing model. The longer pull-up also eases the write.
+tt, ss_cold, ff_hot and sf_hot in the sizing model. The longer pull-up also eases the write. On the
+drawn junction areas the pull-up was lengthened again to 0.5 um, as the section on the fs_hot leakage
+cut below records.
 
 fs_hot leakage cut
 ------------------
