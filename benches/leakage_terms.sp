@@ -77,7 +77,8 @@ XR7 vdd vgnd vss row_odd
 * channel copies have no junctions, so their source carries the channel and their body the
 * gate-induced drain leakage; junction copies have drain, gate and source on one node, so only
 * the junction conducts, into the body
-* the geometry must match cells/bitcell.spice, which the closure row checks
+* the geometry must match cells/bitcell.spice; the closure row catches a stale copy at the hot
+* corners, where the junctions carry a fifth of the cell current or more
 * a junction of exactly zero area leaks 1e-14 A in ngspice's BSIM4, more than a cold cell, so the
 * junctions left out get 1e-6 um2 instead
 .subckt split vdd q qb vgnd up_source down_source access_source gidl_n gidl_p high_n low_n junction_p
