@@ -262,7 +262,18 @@ access lift, and narrows to 73.2 um (4.57 um a share), which raises VGND at the 
      - 29,200
      - 34,400
      - 9,250
-   * - 3: as 2, footer 73.2 (kept)
+   * - 2: pull-up 0.5, pull-down 0.5
+     - 47.0%
+     - 47.9%
+     - 36.2%
+     - 38.5%
+     - 1.8%
+     - 70.0
+     - 20.1
+     - 26,300
+     - 33,200
+     - 8,950
+   * - 3: as 2 with pull-down 0.55, footer 73.2 (kept)
      - 47.1%
      - 47.9%
      - 37.0%
@@ -283,7 +294,12 @@ no longer needed, and without it VGND rises at every other corner. The 0.7 um pu
 at fs_hot but 41% more at tt and 62% more at ss_cold than 0.5 um, so 0.5 um was kept. Each narrower
 pull-down lowers the leakage at every hot corner and lowers the fs_hot cut too, because it takes
 away pull-down channel current that a raised VGND could cut and leaves the bitline junctions. The
-kept design has the lowest array leakage of all at every corner, and its fs_hot cut is 2.0%.
+0.5 um pull-down was run with the drawn footer of 73.2 um. It leaks 8% less than the kept
+design at ff_hot and 1 to 3% less at the other corners, but its read SNM at sf_hot is 61.2 mV
+against the limit of 60 mV (with the footer sized for its own read current, 69.7 um), which is
+well inside the error of a 3 sigma figure taken from 30 samples (about 11 mV), so 0.55 um, at
+82.5 mV, was kept. Apart from it, the kept design has the lowest array leakage of all at every
+corner, and its fs_hot cut is 2.0%.
 Every row but the last was run with the footer share's estimated junction areas, the last with
 those of the drawn footer, which are smaller. With the estimated areas the kept design gave 36.0% at
 ff_hot, 37.5% at sf_hot and 1.6% at fs_hot, and the same figures within 0.1 point elsewhere.
@@ -499,6 +515,67 @@ channel current is now taken at the drain, less the drain junction current. At s
 cell's current is almost all gate-induced drain leakage of the off pull-up into its well, so the
 script fits that term as its own.
 
+Hold window of the kept design
+------------------------------
+
+The kept cell (0.42/0.5 pull-ups, 0.55/0.15 pull-downs, 0.42/0.15 access devices, drawn junction
+areas) with the 73.2/0.25 um footer and no clamp was run on the schematic with the benches below,
+``signoff sim signoff/karso.toml BENCH --corner C``, 30 mismatch samples where the row takes them.
+Hold VGND is that of hold_leakage at the nominal devices. The hold SNM is the mean minus 3 sigma,
+with the range of VGND over its samples. The settled hold reads 17 words after 10 s with the
+footer off, and VGND is taken at wake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold VGND
+     - Hold SNM
+     - VGND of the SNM samples
+     - Settled hold, VGND at wake
+     - Read SNM
+   * - tt
+     - 367 mV
+     - 520 mV
+     - 379 to 401 mV
+     - 17 words, 367 mV
+     - 197 mV
+   * - ss_cold
+     - 588 mV
+     - 278 mV
+     - 589 to 595 mV
+     - 17 words, 596 mV
+     - 226 mV
+   * - ff_hot
+     - 295 mV
+     - 547 mV
+     - 331 to 398 mV
+     - 17 words, 294 mV
+     - 101 mV
+   * - sf_hot
+     - 296 mV
+     - 392 mV
+     - 333 to 401 mV
+     - 17 words, 296 mV
+     - 82.5 mV
+   * - fs_hot
+     - 55 mV
+     - 602 mV
+     - 60 to 67 mV
+     - 17 words, 55 mV
+     - 224 mV
+   * - sf, -40 C
+     - not run
+     - 360 mV
+     - 542 to 562 mV
+     - 17 words, 539 mV
+     - not run
+
+The settled hold at fs and -40 C, which the same run took as well, read its 17 words with VGND at
+582 mV. The gated write at ss_cold takes 0.091 ns (write_path), and read_path at ff_hot, where the
+footer is sized, gives a bitline_ratio of 1.008 and a gated_ratio of 1.000 with the narrower footer.
+write_path at sf and -40 C and read_path at the other corners were not run on this cell.
+
 Retention on the drawn junction areas
 -------------------------------------
 
@@ -535,3 +612,13 @@ cut of the worst corner alone, and picked a 592 um footer at 2 um, which raised 
 its model from 7.0% to 12.5% and dropped sf_hot to 25.6%. The script now ranks first by the number
 of corners that meet the 30% array cut, then by the cuts from the worst corner up, then by gate
 area, and it sizes a clamp at each swept length no narrower than 0.42 um a share.
+
+Body-effect fit of a narrower pull-down
+---------------------------------------
+
+kit_devices.py, run on the 0.5 um pull-down of the second attempt, fitted a body effect of -0.009
+for the pull-down and access devices at ss_cold, and footer.py refused the file. At -40 C the
+channel current of the off pull-down with its source raised sits close to the drain junction
+current, which the fit subtracts, so the slope of what is left is noise. The kept 0.55 um cell fits
+without it. The access device already falls back to the pull-down's fit when its channel is below
+the solver's floor; the pull-down has no such fallback yet.
