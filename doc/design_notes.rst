@@ -295,7 +295,7 @@ at fs_hot but 41% more at tt and 62% more at ss_cold than 0.5 um, so 0.5 um was 
 pull-down lowers the leakage at every hot corner and lowers the fs_hot cut too, because it takes
 away pull-down channel current that a raised VGND could cut and leaves the bitline junctions. The
 0.5 um pull-down was run with the drawn footer of 73.2 um. It leaks 8% less than the kept
-design at ff_hot and 1 to 3% less at the other corners, but its read SNM at sf_hot is 61.2 mV
+design at ff_hot and 0 to 3% less at the other corners, but its read SNM at sf_hot is 61.2 mV
 against the limit of 60 mV (with the footer sized for its own read current, 69.7 um), which is
 well inside the error of a 3 sigma figure taken from 30 samples (about 11 mV), so 0.55 um, at
 82.5 mV, was kept. Apart from it, the kept design has the lowest array leakage of all at every
