@@ -24,7 +24,7 @@ fs_hot leakage cut
 At fs_hot (the corner of the leaky pull-ups in this PDK) the cut of the array hold leakage stays far
 below 30%. A footer can only cut current that flows through VGND. The rest flows from the nodes at
 VDD (the high storage node and both bitline drains) straight into the substrate, or from the n-well
-into the p+ drain of the low node, which a raised VGND barely reverse-biases less. The leakage_terms
+into the p+ drain of the low node, whose reverse bias a raised VGND lowers only slightly. The leakage_terms
 bench splits one gated cell's hold current (wordline low, bitlines at VDD) into these mechanisms,
 each on its own devices and ammeters, and their sum closes on the whole cell within 0.01%. The
 figures below come from the schematic with the kept cell (0.42/0.5 pull-ups, 0.55/0.15
