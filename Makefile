@@ -4,13 +4,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CTRL_SPICE := build/ctrl/karso_ctrl.spice
+KIT_CELLS := build/kit/karso_cells.spice build/kit/bench_cells.spice
 STIMULUS := $(patsubst %,benches/stim/%.spice,rw_pattern hold_pattern hold_pattern_settled read_path write_path power)
 
-.PHONY: all setup build ctrl sizing stimulus run test signoff clean
+.PHONY: all setup build ctrl kit sizing stimulus run test signoff clean
 
 all: build
 
-build: setup ctrl sizing
+build: setup ctrl kit sizing
 
 # python packages that the scripts and tests import
 setup:
@@ -21,7 +22,18 @@ ctrl: $(CTRL_SPICE)
 $(CTRL_SPICE): rtl/karso_ctrl.sv rtl/synth.tcl scripts/ctrl_spice.py
 	mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
-	$(PYTHON) scripts/ctrl_spice.py build/ctrl/karso_ctrl.json $@
+	$(PYTHON) scripts/ctrl_spice.py build/ctrl/karso_ctrl.json $@ --prefix karso_hd_
+
+# kit cells of the controller and of the benches, renamed so that signoff keeps their junction areas
+kit: $(KIT_CELLS)
+
+build/kit/karso_cells.spice: $(CTRL_SPICE) scripts/kit_cells.py
+	mkdir -p build/kit
+	$(PYTHON) scripts/kit_cells.py $@ --prefix karso_hd_ --uses $(CTRL_SPICE)
+
+build/kit/bench_cells.spice: benches/karso_harness.spice scripts/kit_cells.py
+	mkdir -p build/kit
+	$(PYTHON) scripts/kit_cells.py $@ --prefix bench_hd_ --uses benches/karso_harness.spice
 
 sizing: build/sizing/footer.json
 

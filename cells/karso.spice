@@ -6,6 +6,7 @@
 .include control_drivers.spice
 .include wire_pi3.spice
 .include ../build/ctrl/karso_ctrl.spice
+.include ../build/kit/karso_cells.spice
 
 .subckt karso CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
 * controller, synthesised to kit cells

@@ -162,7 +162,7 @@ def net_of(names, taken, bit):
     return names[bit]
 
 
-def build(module, kit):
+def build(module, kit, prefix=CELL_PREFIX):
     names, taken = internal_nets(module, port_nets(module))
 
     instances = []
@@ -200,7 +200,7 @@ def build(module, kit):
         base = legal(label) if not cell.get("hide_name") else ""
         instance = f"X{base}" if base and f"x{base}".lower() not in used else f"X{index}"
         used.add(instance.lower())
-        instances.append(f"{instance} {' '.join(nodes)} {kind}")
+        instances.append(f"{instance} {' '.join(nodes)} {prefix}{kind[len(CELL_PREFIX):]}")
         devices += kit[kind]["devices"]
 
     pins = port_nets(module)
@@ -229,6 +229,7 @@ def main(argv=None):
     parser.add_argument("netlist", help="Yosys JSON netlist of karso_ctrl")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--kit", help="kit hd SPICE library (default under $PDK_ROOT)")
+    parser.add_argument("--prefix", default=CELL_PREFIX, help="cell names in place of the kit's prefix")
     args = parser.parse_args(argv)
 
     kit_path = args.kit
@@ -242,7 +243,7 @@ def main(argv=None):
     try:
         kit = read_kit(kit_path)
         module = read_netlist(args.netlist)
-        instances, devices = build(module, kit)
+        instances, devices = build(module, kit, args.prefix)
         write_spice(args.output, args.netlist, instances)
     except NetlistError as error:
         print(f"ctrl_spice: error: {error}", file=sys.stderr)

@@ -74,6 +74,16 @@ def test_known_netlist(tmp_path):
     assert ["X3", "write_n", "VSS", "VSS", "VDD", "VDD", "WLEN", "sky130_fd_sc_hd__inv_1"] in body
 
 
+def test_renamed_cells(tmp_path):
+    output = tmp_path / "ctrl.spice"
+    result = subprocess.run([sys.executable, SCRIPT, CASE, str(output), "--kit", kit_spice(),
+                             "--prefix", "karso_hd_"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    body = [line.split() for line in joined(output.read_text())[2:-1]]
+    assert ["X8", "A1", "VSS", "VSS", "VDD", "VDD", "AR1", "karso_hd_inv_1"] in body
+    assert not any(words[-1].startswith("sky130_fd_sc_hd__") for words in body)
+
+
 def test_missing_netlist(tmp_path):
     result = run(tmp_path / "absent.json", tmp_path / "out.spice")
     assert result.returncode != 0
