@@ -31,9 +31,9 @@ build/kit/karso_cells.spice: $(CTRL_SPICE) scripts/kit_cells.py
 	mkdir -p build/kit
 	$(PYTHON) scripts/kit_cells.py $@ --prefix karso_hd_ --uses $(CTRL_SPICE)
 
-build/kit/bench_cells.spice: benches/karso_harness.spice scripts/kit_cells.py
+build/kit/bench_cells.spice: benches/karso_harness.spice benches/sense_offset.sp scripts/kit_cells.py
 	mkdir -p build/kit
-	$(PYTHON) scripts/kit_cells.py $@ --prefix bench_hd_ --uses benches/karso_harness.spice
+	$(PYTHON) scripts/kit_cells.py $@ --prefix bench_hd_ --uses benches/karso_harness.spice benches/sense_offset.sp
 
 sizing: build/sizing/footer.json
 
