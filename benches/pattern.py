@@ -112,8 +112,13 @@ def hold_pattern_settled(hold_ns=1e10):
     """Checkerboard set at power-up, footer off until VGND has settled, the 16 gated words read first, then word 0."""
     slots = [Slot("sleep"), Slot("sleep", clock_stop_ns=hold_ns)]
     slots += [Slot("read", address, checkerboard(address)) for address in [*range(WORDS // 2, WORDS), 0]]
+
+    # the largest step suits the hold, so every read after wake is marked from edge 0 to the start
+    # of precharge, and the first one from the wake half a period before it
+    fine = ((2, -2.7, 8.0),) + tuple((index, 0.2, 8.0) for index in range(3, len(slots)))
+
     # ngspice takes 1e-11 of the largest step as its smallest, so the step is kept far below the hold
-    return Sequence("hold_pattern_settled", slots, inverted_data=True, max_step_ns=2e7, preset=True)
+    return Sequence("hold_pattern_settled", slots, inverted_data=True, max_step_ns=2e7, preset=True, fine=fine)
 
 
 SEQUENCES = {"rw_pattern": rw_pattern, "hold_pattern": hold_pattern, "hold_pattern_settled": hold_pattern_settled,
