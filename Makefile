@@ -7,7 +7,7 @@ CTRL_SPICE := build/ctrl/karso_ctrl.spice
 KIT_CELLS := build/kit/karso_cells.spice build/kit/bench_cells.spice
 STIMULUS := $(patsubst %,benches/stim/%.spice,rw_pattern hold_pattern hold_pattern_settled read_path write_path power)
 
-.PHONY: all setup build ctrl kit sizing stimulus run test signoff clean
+.PHONY: all setup build ctrl kit sizing stimulus run test signoff crossings clean
 
 all: build
 
@@ -59,6 +59,25 @@ test: build
 
 signoff: build
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# crossings of the specification's ranges, run once outside CI: each block's shortest benches at
+# slow and cold, fast and hot at low supply, the skewed corners at both ends and the wire loads
+# against the transistors. The kit's res and cap corners move only its own resistors and
+# capacitors, which the macro does not use, so wire_r and wire_c stand for the passives.
+CROSSING_BENCHES := hold_leakage hold_snm read_snm sense_offset read_path write_path
+CROSSINGS := ss_cold: ff_hot:vdd=1.62 sf_hot:temp=-40 sf_hot: fs_hot:temp=-40 fs_hot: \
+	ss_cold:wire_r=0.75+wire_c=0.91 ff_hot:wire_r=1.33+wire_c=1.08
+
+crossings: build
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
+		corner=$${crossing%%:*}; at=$${crossing#*:}; name=$$bench.$$corner$${at:+.$$at}; \
+		options=$$(echo $${at:+--at $$at} | sed 's/+/ --at /g'); \
+		echo "== $$name"; \
+		$(SIGNOFF) sim signoff/karso.toml $$bench --corner $$corner $$options -j 2 \
+			--out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
+		grep -v '^Not a sign-off' build/crossings/$$name.log; \
+	done; done
 
 clean:
 	rm -rf build

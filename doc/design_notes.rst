@@ -234,3 +234,144 @@ the source junction leaks to the body and cancels the channel current at the sou
 channel current is now taken at the drain, less the drain junction current. At ss_cold the held
 cell's current is almost all gate-induced drain leakage of the off pull-up into its well, so the
 script fits that term as its own.
+
+Kit cells without junction areas
+--------------------------------
+
+The controller, the pin buffers and the Q loads are sky130_fd_sc_hd cells, and the PDK's SPICE of
+those cells gives no ad, as, pd or ps. signoff supplies every cell that a deck calls by a kit name
+from that SPICE and drops the deck's own copy of it. A two-inverter deck showed this: a copy of
+sky130_fd_sc_hd__inv_2 with junction areas, included by the deck, was replaced by the kit's, and
+the same copy under another name was simulated as written. So the 636 transistors of the
+controller and those of the bench cells ran with no junction capacitance or leakage.
+
+``scripts/kit_cells.py`` now writes renamed copies of the cells in use into ``build/kit/``
+(``karso_hd_`` for the controller, ``bench_hd_`` for the benches), and ``scripts/ctrl_spice.py``
+names the controller's copies. Each source and drain is given a contacted end of 0.29 um (poly to
+licon 0.055 um, licon 0.17 um, diffusion around licon 0.06 um) times its width, and half of that
+where two or more transistors of one type share the net, as neighbours share a diffusion in the
+drawn cells. Runs of ``signoff sim signoff/karso.toml read_path`` and ``write_path`` on the
+schematic, before and after the change alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - wlen_margin_ns
+     - 1.068
+     - 1.052
+     - 0.650
+     - 0.656
+   * - wden_margin_ns
+     - 0.933
+     - 0.910
+     - 0.566
+     - 0.557
+   * - access_ns
+     - 3.648
+     - 3.737
+     - 3.041
+     - 3.068
+
+The registers that launch WLEN and WDEN are kit cells as well, so both sides of each margin slowed
+and the margins moved by less than 25 ps. Access at ss_cold grew by 89 ps, in the controller.
+
+Sense amplifier memory and offset
+---------------------------------
+
+The first run of sense_offset at tt, with no mismatch, found the amplifier turning at a split of
++22.1 mV after a read of 0 and -22.4 mV after a read of 1. The NAND output latch hung directly
+on OUTL and OUTR, and its state set their loads: on the side whose latch output was low the
+n-channel gate was inverted, on the other side it was off. The latch therefore favoured the last
+value read by 22 mV. With 30 mismatch samples the offset sigma was 19.7 mV, and the mean plus
+and minus 3 sigma spanned -68 to +50 mV, against a sigma of 10 mV in the architecture. Runs of 10
+samples at tt showed where it came from: 11.3 mV with the cross-coupled latch at 2/0.3 instead of
+1/0.15, 8.2 mV with the input pair at 8/0.3 as well, and 5.7 mV with the latch at 4/0.3.
+
+The amplifier now drives a NOR output latch through two inverters, whose loads on OUTL and OUTR
+are equal whatever the latch holds, and has an input pair of 8/0.3 and a latch of 4/0.3. The two
+thresholds then agree within the 0.1 mV step of the search. The bench also showed that at
+ss_cold a search decided by Q at 1.5 ns read a false 5 mV difference between the two thresholds,
+because near the threshold the latch takes longer than that to reach Q. It now decides by the
+sign of OUTR against OUTL at the end of the run.
+
+``signoff sim signoff/karso.toml sense_offset --corner tt,ss_cold,ff_hot,sf_hot,fs_hot`` (30
+samples at each corner, schematic) then gave these offsets, both thresholds alike:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma mV
+     - Mean minus 3 sigma mV
+     - Mean plus 3 sigma mV
+   * - tt
+     - 5.15
+     - -18.3
+     - 12.6
+   * - ss_cold
+     - 4.62
+     - -16.4
+     - 11.3
+   * - ff_hot
+     - 5.10
+     - -18.1
+     - 12.5
+   * - sf_hot
+     - 5.17
+     - -18.3
+     - 12.7
+   * - fs_hot
+     - 5.32
+     - -18.9
+     - 13.1
+
+The rows sense_offset_after_0 and sense_offset_after_1 hold both ends within 50 mV, half of the
+100 mV split that the specification asks for at SAE, so a read with the least split allowed
+still has 50 mV beyond the worst offset. A sample takes 4 to 5 s of CPU, 12 minutes over the five
+corners. The bench drives SAE from a kit buf_1 over the macro-wide wire, whose rise (10 to 90%)
+of 297 ps at tt and 513 ps at ss_cold is slower than the 205 and 280 ps that the macro's driver
+gives the far sense amplifiers.
+
+Global wires and the VGND strap
+-------------------------------
+
+PRE_B, SAE, SEL, SEL_B, WDEN, WLEN, AWAKE, A_R and D_R were ideal nodes across a macro about
+38 um wide. Each now has the estimated metal 1 of that width (0.89 ohm/um and 0.18 fF/um, scaled
+by wire_r and wire_c). The nets that run along the array are two 19.2 um pi models, with the bit
+pairs 0 to 3 on the middle node and 4 to 7 on the far one, as the wordlines are. WLEN, A_R and
+D_R are one 38.4 um pi model each. The 16 footer shares sit on their own VGND nodes, joined by
+2.4 um of metal 1 between neighbours, and the VGND port of karso_array is the node of column 0, at
+the decoder end.
+
+The nodes that read_path and write_path probe (``xk.xcore.sae``, ``xk.xcore.sel``,
+``xk.xcore.sel_b``, ``xk.dr7``) are now the driver ends of their wires, so the split at SAE and
+the WDEN margin are taken ahead of the far sense amplifier and write driver by the wire delay.
+``xk.xcore.xper.wden`` is the far end.
+
+Time steps and operating point of the settled hold
+--------------------------------------------------
+
+hold_pattern_settled read its words after wake with time steps of up to 2.3 ns, because its
+largest step suits the 10 s hold. A falling wordline read 0.39, -0.10, +0.11 and -0.07 V on
+successive points, the ringing of the trapezoidal rule on steps longer than the edge, and
+wordlines reached 1.705 V on a supply of 1.62 V. The stimulus now carries 25 ps time-step marks
+from the wake to the start of precharge in every read slot after it, and the deck takes the
+relative, node and charge tolerances of the other pattern decks.
+
+With those tolerances, abstol included, the first runs at ss_cold and at fs, -40 C started from
+a false operating point. Dynamic gmin stepping failed, true gmin stepping reported success, and
+the transient started with the pin buffers, the controller and every wordline near 0.8 V and
+0.64 A flowing from VDD, the cells held only by their initial conditions. Operating points alone
+of the same decks showed the cause. At ss_cold abstol = 1e-11 A led to it, and the default of
+1e-12 A did not. At fs, -40 C the default failed as well, and it converged at once with the junction
+areas of the kit nfets taken out, or with gmin raised to 1e-16 S, but with gmin at 1e-17 S ss_cold
+failed in turn. The deck keeps the default abstol and sets gmin to 1e-16 S, at which both corners
+converge by plain Newton in about a second. The price is at ss_cold, where the gated half leaks
+under 1 pA: VGND at wake came to 618 mV, against 662 mV with gmin at 1e-18 S and 671 mV at the
+hold operating point of hold_leakage. The lower VGND is on the side that flatters retention, which
+hold_snm judges at the operating-point VGND.
