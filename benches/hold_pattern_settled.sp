@@ -6,13 +6,13 @@ KARSO hold_pattern_settled, checkerboard or its inverse set at power-up, held un
 XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS karso
 .param wire_r=1 wire_c=1 inverse=0
 
-* gmin well below the cell leakage, which is under 1 pA for the gated half at ss_cold, so VGND
-* settles where the devices put it. At 1e-17 S and below, the operating point of ss_cold or of fs at
-* -40 C fell through gmin stepping onto a false solution with the periphery at mid-rail.
+* gmin far below the cell leakage, which is under 1 pA for the gated half at ss_cold, so VGND
+* settles where the devices put it
 * the other pattern decks' tolerances and the stimulus's time-step marks after wake: with neither,
 * steps grew to 2.3 ns across the reads and a falling wordline rang by 0.1 V from point to point.
-* abstol stays at its default, since 1e-11 A sends ss_cold onto the same false solution.
-.option klu bypass=1 reltol=2e-3 vntol=1e-5 chgtol=1e-14 gmin=1e-16
+* abstol stays at its default, because at 1e-11 A with this gmin the operating point at ss_cold
+* fell through gmin stepping onto a false solution with the periphery at mid-rail.
+.option klu bypass=1 reltol=2e-3 vntol=1e-5 chgtol=1e-14 gmin=1e-18
 
 * only the measured nodes, so eight runs at once fit in memory
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)

@@ -367,11 +367,40 @@ With those tolerances, abstol included, the first runs at ss_cold and at fs, -40
 a false operating point. Dynamic gmin stepping failed, true gmin stepping reported success, and
 the transient started with the pin buffers, the controller and every wordline near 0.8 V and
 0.64 A flowing from VDD, the cells held only by their initial conditions. Operating points alone
-of the same decks showed the cause. At ss_cold abstol = 1e-11 A led to it, and the default of
-1e-12 A did not. At fs, -40 C the default failed as well, and it converged at once with the junction
-areas of the kit nfets taken out, or with gmin raised to 1e-16 S, but with gmin at 1e-17 S ss_cold
-failed in turn. The deck keeps the default abstol and sets gmin to 1e-16 S, at which both corners
-converge by plain Newton in about a second. The price is at ss_cold, where the gated half leaks
-under 1 pA: VGND at wake came to 618 mV, against 662 mV with gmin at 1e-18 S and 671 mV at the
-hold operating point of hold_leakage. The lower VGND is on the side that flatters retention, which
-hold_snm judges at the operating-point VGND.
+of the same decks, at a second or two each, showed the cause:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - ss_cold
+     - sf, -40 C
+     - fs, -40 C
+   * - gmin 1e-18 S, abstol 1e-11 A
+     - false
+     - not run
+     - false
+   * - gmin 1e-18 S, default abstol
+     - converged
+     - converged
+     - false
+   * - same, the controller's kit nfets without junction areas
+     - not run
+     - not run
+     - converged
+   * - gmin 1e-17 S, default abstol
+     - false
+     - not run
+     - converged
+   * - gmin 1e-16 S, default abstol
+     - converged
+     - not run
+     - converged
+
+Taking the areas out of the nfets of any one kit cell type alone did not help. The deck keeps the
+default abstol and gmin at 1e-18 S, with which the operating point converged at ss_cold, fs_hot
+and sf, -40 C. A run with
+gmin at 1e-16 S converged everywhere, but held VGND at ss_cold to 618 mV at wake against 671 mV
+at the hold operating point of hold_leakage, on the side that flatters retention, so it was not
+kept. fs at -40 C is no corner of the configuration, and its run is taken from a scratch deck with
+gmin at 1e-17 S (see the crossings below).
