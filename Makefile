@@ -61,20 +61,18 @@ signoff: build
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # crossings of the specification's ranges, run once outside CI: each block's shortest benches at
-# slow and cold, fast and hot at low supply, the skewed corners at both ends and the wire loads
-# against the transistors. The kit's res and cap corners move only its own resistors and
-# capacitors, which the macro does not use, so wire_r and wire_c stand for the passives.
+# slow and cold, fast and hot at low supply, and the skewed corners at both ends. The wire loads
+# against the transistors need corners of their own, because signoff takes --at only for a
+# parameter that the deck itself names, and run from a scratch configuration (design notes).
 CROSSING_BENCHES := hold_leakage hold_snm read_snm sense_offset read_path write_path
-CROSSINGS := ss_cold: ff_hot:vdd=1.62 sf_hot:temp=-40 sf_hot: fs_hot:temp=-40 fs_hot: \
-	ss_cold:wire_r=0.75+wire_c=0.91 ff_hot:wire_r=1.33+wire_c=1.08
+CROSSINGS := ss_cold: ff_hot:vdd=1.62 sf_hot:temp=-40 sf_hot: fs_hot:temp=-40 fs_hot:
 
 crossings: build
 	mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
 		corner=$${crossing%%:*}; at=$${crossing#*:}; name=$$bench.$$corner$${at:+.$$at}; \
-		options=$$(echo $${at:+--at $$at} | sed 's/+/ --at /g'); \
 		echo "== $$name"; \
-		$(SIGNOFF) sim signoff/karso.toml $$bench --corner $$corner $$options -j 2 \
+		$(SIGNOFF) sim signoff/karso.toml $$bench --corner $$corner $${at:+--at $$at} -j 2 \
 			--out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
 		grep -v '^Not a sign-off' build/crossings/$$name.log; \
 	done; done

@@ -85,7 +85,7 @@ make test    # the tests: pytest, then signoff run on each configuration in sign
 
 `make test` takes 27 to 35 minutes on 8 cores, most of it in the 33 whole-macro runs.
 `make crossings` runs the shortest benches of each block once at the crossings of the supply,
-temperature, process and wire ranges that the corners leave out, and writes its logs to
+temperature and process ranges that the corners leave out, and writes its logs to
 `build/crossings/`. It is not part of CI.
 
 ## Tools
