@@ -6,13 +6,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CTRL_SPICE := build/ctrl/karso_ctrl.spice
+KIT_CELLS := build/kit/karso_cells.spice build/kit/bench_cells.spice
 STIMULUS := $(patsubst %,benches/stim/%.spice,rw_pattern hold_pattern hold_pattern_settled read_path write_path power)
 
-.PHONY: all setup build ctrl sizing layout picture stimulus run test checks signoff clean
+.PHONY: all setup build ctrl kit sizing layout picture stimulus run test checks signoff crossings clean
 
 all: build
 
-build: setup ctrl sizing layout
+build: setup ctrl kit sizing layout
 
 # python packages that the scripts and tests import
 setup:
@@ -23,7 +24,18 @@ ctrl: $(CTRL_SPICE)
 $(CTRL_SPICE): rtl/karso_ctrl.sv rtl/synth.tcl scripts/ctrl_spice.py
 	mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
-	$(PYTHON) scripts/ctrl_spice.py build/ctrl/karso_ctrl.json $@
+	$(PYTHON) scripts/ctrl_spice.py build/ctrl/karso_ctrl.json $@ --prefix karso_hd_
+
+# kit cells of the controller and of the benches, renamed so that signoff keeps their junction areas
+kit: $(KIT_CELLS)
+
+build/kit/karso_cells.spice: $(CTRL_SPICE) scripts/kit_cells.py
+	mkdir -p build/kit
+	$(PYTHON) scripts/kit_cells.py $@ --prefix karso_hd_ --uses $(CTRL_SPICE)
+
+build/kit/bench_cells.spice: benches/karso_harness.spice benches/sense_offset.sp scripts/kit_cells.py
+	mkdir -p build/kit
+	$(PYTHON) scripts/kit_cells.py $@ --prefix bench_hd_ --uses benches/karso_harness.spice benches/sense_offset.sp
 
 sizing: build/sizing/footer.json
 
@@ -67,6 +79,23 @@ checks: build
 
 signoff: build
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# crossings of the specification's ranges, run once outside CI: each block's shortest benches at
+# slow and cold, fast and hot at low supply, and the skewed corners at both ends. The wire loads
+# against the transistors need corners of their own, because signoff takes --at only for a
+# parameter that the deck itself names, and run from a scratch configuration (design notes).
+CROSSING_BENCHES := hold_leakage hold_snm read_snm sense_offset read_path write_path
+CROSSINGS := ss_cold: ff_hot:vdd=1.62 sf_hot:temp=-40 sf_hot: fs_hot:temp=-40 fs_hot:
+
+crossings: build
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
+		corner=$${crossing%%:*}; at=$${crossing#*:}; name=$$bench.$$corner$${at:+.$$at}; \
+		echo "== $$name"; \
+		$(SIGNOFF) sim signoff/karso.toml $$bench --corner $$corner $${at:+--at $$at} -j 2 \
+			--out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
+		grep -v '^Not a sign-off' build/crossings/$$name.log; \
+	done; done
 
 clean:
 	rm -rf build

@@ -1,38 +1,43 @@
 * latch-type voltage sense amplifier with output latch and Q driver
 .subckt sense_amp DL DLB SAE Q VDD VSS
 
-* junction areas from the drawn column, written by layout/column.py --update
-
 * tail
-XT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.76 as=0.76 pd=5.52 ps=5.52
+XT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* input pair, 4/0.25 each for an offset sigma near 7 mV untrimmed
-XIL SL DL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=0.62 as=0.93 pd=4.62 ps=6.93
-XIR SR DLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=0.62 as=0.93 pd=4.62 ps=6.93
+* input pair, 8/0.3 each
+XIL SL DL TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XIR SR DLB TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
-* cross-coupled latch
-XNL OUTL OUTR SL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.35 as=0.41 pd=2.7 ps=2.82
-XNR OUTR OUTL SR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.35 as=0.41 pd=2.7 ps=2.82
-XPL OUTL OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.41 as=0.205 pd=2.82 ps=1.41
-XPR OUTR OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.41 as=0.205 pd=2.82 ps=1.41
+* cross-coupled latch at 4/0.3, since its mismatch, not the input pair, sets most of the untrimmed offset
+XNL OUTL OUTR SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR OUTR OUTL SR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPL OUTL OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR OUTR OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset high while SAE is low, inner nodes too so no charge is left from the last read
-XRL OUTL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.224 pd=1.98 ps=1.98
-XRR OUTR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.224 pd=1.98 ps=1.98
-XRSL SL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.0861 pd=1.54 ps=0.83
-XRSR SR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.0861 pd=1.54 ps=0.83
+XRL OUTL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XRR OUTR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XRSL SL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSR SR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* nand output latch, set by OUTL low, reset by OUTR low, holds Q between reads
-XLA1 LAT OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.1312 pd=1.98 ps=1.05
-XLA2 LAT LATB VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.1312 pd=1.98 ps=1.05
-XLA3 LAT OUTL LA VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.1312 pd=1.98 ps=1.05
-XLA4 LA LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1312 as=0.1312 pd=1.05 ps=1.05
-XLB1 LATB OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.1312 pd=1.98 ps=1.05
-XLB2 LATB LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.1312 pd=1.98 ps=1.05
-XLB3 LATB OUTR LB VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.1312 pd=1.98 ps=1.05
-XLB4 LB LAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1312 as=0.1312 pd=1.05 ps=1.05
+* inverters ahead of the output latch, so both sides of the amplifier see the same load whatever
+* state the output latch holds. A latch gate on OUTL and OUTR shifts the offset toward the last read.
+XOL1 OL OUTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOL2 OL OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XOR1 OR OUTR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOR2 OR OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* nor output latch, set by OL high, reset by OR high, holds Q between reads
+XLA1 LAT OR VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLA2 LAT LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLA3 LA OR VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=1.56 ps=3.1
+XLA4 LAT LATB LA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=1.56
+XLB1 LATB OL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLB2 LATB LAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLB3 LB OL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=1.56 ps=3.1
+XLB4 LATB LAT LB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=1.56
 
 * q driver, sized for a kit gate and 20 um of route
-XQN Q LATB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.35 as=0.35 pd=2.7 ps=2.7
-XQP Q LATB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.41 as=0.7 pd=2.82 ps=5.4
+XQN Q LATB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQP Q LATB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

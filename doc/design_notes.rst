@@ -577,6 +577,73 @@ Hold VGND is that of hold_leakage at the nominal devices. The hold SNM is the me
 with the range of VGND over its samples. The settled hold reads 17 words after 10 s with the
 footer off, and VGND is taken at wake.
 
+Kit cells without junction areas
+--------------------------------
+
+The controller, the pin buffers and the Q loads are sky130_fd_sc_hd cells, and the PDK's SPICE of
+those cells gives no ad, as, pd or ps. signoff supplies every cell that a deck calls by a kit name
+from that SPICE and drops the deck's own copy of it. A two-inverter deck showed this: a copy of
+sky130_fd_sc_hd__inv_2 with junction areas, included by the deck, was replaced by the kit's, and
+the same copy under another name was simulated as written. So the 636 transistors of the
+controller and those of the bench cells ran with no junction capacitance or leakage.
+
+``scripts/kit_cells.py`` now writes renamed copies of the cells in use into ``build/kit/``
+(``karso_hd_`` for the controller, ``bench_hd_`` for the benches), and ``scripts/ctrl_spice.py``
+names the controller's copies. Each source and drain is given a contacted end of 0.29 um (poly to
+licon 0.055 um, licon 0.17 um, diffusion around licon 0.06 um) times its width, and half of that
+where two or more transistors of one type share the net, as neighbours share a diffusion in the
+drawn cells. Runs of ``signoff sim signoff/karso.toml read_path`` and ``write_path`` on the
+schematic, before and after the change alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - wlen_margin_ns
+     - 1.068
+     - 1.052
+     - 0.650
+     - 0.656
+   * - wden_margin_ns
+     - 0.933
+     - 0.910
+     - 0.566
+     - 0.557
+   * - access_ns
+     - 3.648
+     - 3.737
+     - 3.041
+     - 3.068
+
+The registers that launch WLEN and WDEN are kit cells as well, so both sides of each margin slowed
+and the margins moved by less than 25 ps. Access at ss_cold grew by 89 ps, in the controller.
+
+Sense amplifier memory and offset
+---------------------------------
+
+The first run of sense_offset at tt, with no mismatch, found the amplifier turning at a split of
++22.1 mV after a read of 0 and -22.4 mV after a read of 1. The NAND output latch hung directly
+on OUTL and OUTR, and its state set their loads: on the side whose latch output was low the
+n-channel gate was inverted, on the other side it was off. The latch therefore favoured the last
+value read by 22 mV. With 30 mismatch samples the offset sigma was 19.7 mV, and the mean plus
+and minus 3 sigma spanned -68 to +50 mV, against a sigma of 10 mV in the architecture. Runs of 10
+samples at tt showed where it came from: 11.3 mV with the cross-coupled latch at 2/0.3 instead of
+1/0.15, 8.2 mV with the input pair at 8/0.3 as well, and 5.7 mV with the latch at 4/0.3.
+
+The amplifier now drives a NOR output latch through two inverters, whose loads on OUTL and OUTR
+are equal whatever the latch holds, and has an input pair of 8/0.3 and a latch of 4/0.3. The two
+thresholds then agree within the 0.1 mV step of the search. The bench also showed that at
+ss_cold a search decided by Q at 1.5 ns read a false 5 mV difference between the two thresholds,
+because near the threshold the latch takes longer than that to reach Q. It now decides by the
+sign of OUTR against OUTL at the end of the run.
+
+``signoff sim signoff/karso.toml sense_offset --corner tt,ss_cold,ff_hot,sf_hot,fs_hot`` (30
+samples at each corner, schematic) then gave these offsets, both thresholds alike:
+
 .. list-table::
    :header-rows: 1
 
@@ -674,3 +741,102 @@ channel current of the off pull-down with its source raised sits close to the dr
 current, which the fit subtracts, so the slope of what is left is noise. The kept 0.55 um cell fits
 without it. The access device already falls back to the pull-down's fit when its channel is below
 the solver's floor; the pull-down has no such fallback yet.
+
+     - Sigma mV
+     - Mean minus 3 sigma mV
+     - Mean plus 3 sigma mV
+   * - tt
+     - 5.15
+     - -18.3
+     - 12.6
+   * - ss_cold
+     - 4.62
+     - -16.4
+     - 11.3
+   * - ff_hot
+     - 5.10
+     - -18.1
+     - 12.5
+   * - sf_hot
+     - 5.17
+     - -18.3
+     - 12.7
+   * - fs_hot
+     - 5.32
+     - -18.9
+     - 13.1
+
+The rows sense_offset_after_0 and sense_offset_after_1 hold both ends within 50 mV, half of the
+100 mV split that the specification asks for at SAE, so a read with the least split allowed
+still has 50 mV beyond the worst offset. A sample takes 4 to 5 s of CPU, 12 minutes over the five
+corners. The bench drives SAE from a kit buf_1 over the macro-wide wire, whose rise (10 to 90%)
+of 297 ps at tt and 513 ps at ss_cold is slower than the 205 and 280 ps that the macro's driver
+gives the far sense amplifiers.
+
+Global wires and the VGND strap
+-------------------------------
+
+PRE_B, SAE, SEL, SEL_B, WDEN, WLEN, AWAKE, A_R and D_R were ideal nodes across a macro about
+38 um wide. Each now has the estimated metal 1 of that width (0.89 ohm/um and 0.18 fF/um, scaled
+by wire_r and wire_c). The nets that run along the array are two 19.2 um pi models, with the bit
+pairs 0 to 3 on the middle node and 4 to 7 on the far one, as the wordlines are. WLEN, A_R and
+D_R are one 38.4 um pi model each. The 16 footer shares sit on their own VGND nodes, joined by
+2.4 um of metal 1 between neighbours, and the VGND port of karso_array is the node of column 0, at
+the decoder end.
+
+The nodes that read_path and write_path probe (``xk.xcore.sae``, ``xk.xcore.sel``,
+``xk.xcore.sel_b``, ``xk.dr7``) are now the driver ends of their wires, so the split at SAE and
+the WDEN margin are taken ahead of the far sense amplifier and write driver by the wire delay.
+``xk.xcore.xper.wden`` is the far end.
+
+Time steps and operating point of the settled hold
+--------------------------------------------------
+
+hold_pattern_settled read its words after wake with time steps of up to 2.3 ns, because its
+largest step suits the 10 s hold. A falling wordline read 0.39, -0.10, +0.11 and -0.07 V on
+successive points, the ringing of the trapezoidal rule on steps longer than the edge, and
+wordlines reached 1.705 V on a supply of 1.62 V. The stimulus now carries 25 ps time-step marks
+from the wake to the start of precharge in every read slot after it, and the deck takes the
+relative, node and charge tolerances of the other pattern decks.
+
+With those tolerances, abstol included, the first runs at ss_cold and at fs, -40 C started from
+a false operating point. Dynamic gmin stepping failed, true gmin stepping reported success, and
+the transient started with the pin buffers, the controller and every wordline near 0.8 V and
+0.64 A flowing from VDD, the cells held only by their initial conditions. Operating points alone
+of the same decks, at a second or two each, showed the cause:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - ss_cold
+     - sf, -40 C
+     - fs, -40 C
+   * - gmin 1e-18 S, abstol 1e-11 A
+     - false
+     - not run
+     - false
+   * - gmin 1e-18 S, default abstol
+     - converged
+     - converged
+     - false
+   * - same, the controller's kit nfets without junction areas
+     - not run
+     - not run
+     - converged
+   * - gmin 1e-17 S, default abstol
+     - false
+     - not run
+     - converged
+   * - gmin 1e-16 S, default abstol
+     - converged
+     - not run
+     - converged
+
+Taking the areas out of the nfets of any one kit cell type alone did not help. The deck keeps the
+default abstol and gmin at 1e-18 S, with which the operating point converged at ss_cold, fs_hot
+and sf, -40 C. A run with
+gmin at 1e-16 S converged everywhere, but held VGND at ss_cold to 618 mV at wake against 671 mV
+at the hold operating point of hold_leakage, on the side that flatters retention, so it was not
+kept. fs at -40 C is no corner of the configuration, and its run is taken from a scratch deck with
+gmin at 1e-17 S (see the crossings below).
