@@ -9,11 +9,11 @@ CTRL_SPICE := build/ctrl/karso_ctrl.spice
 KIT_CELLS := build/kit/karso_cells.spice build/kit/bench_cells.spice
 STIMULUS := $(patsubst %,benches/stim/%.spice,rw_pattern hold_pattern hold_pattern_settled read_path write_path power)
 
-.PHONY: all setup build ctrl kit sizing layout picture stimulus run test checks signoff crossings clean
+.PHONY: all setup build ctrl kit sizing layout path picture stimulus run test checks signoff crossings clean
 
 all: build
 
-build: setup ctrl kit sizing layout
+build: setup ctrl kit sizing layout path
 
 # python packages that the scripts and tests import
 setup:
@@ -38,6 +38,13 @@ build/kit/bench_cells.spice: benches/karso_harness.spice benches/sense_offset.sp
 	$(PYTHON) scripts/kit_cells.py $@ --prefix bench_hd_ --uses benches/karso_harness.spice benches/sense_offset.sp
 
 sizing: build/sizing/footer.json
+
+# array of the path benches, typed out from the macro's
+path: build/path/karso_array_path.spice
+
+build/path/karso_array_path.spice: cells/karso.spice scripts/path_array.py
+	mkdir -p build/path
+	$(PYTHON) scripts/path_array.py cells/karso.spice $@
 
 build/sizing/footer.json: sizing/*.py cells/bitcell.spice
 	mkdir -p build/sizing

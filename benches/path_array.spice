@@ -1,28 +1,10 @@
-* array of the read and write path benches
-* the far bit pair is whole; the other pairs keep only rows 0, 1 and 15, which these benches access,
-* with their precharge, mux, footer share and sense amplifier, so the wordline, SAE, PRE_B, SEL and
-* VGND loads of the accessed rows stay transistors
+* slices of the read and write path benches' array
+* the other pairs keep only rows 0, 1 and 15, which these benches access, with their precharge, mux,
+* footer share and sense amplifier, so the wordline, SAE, PRE_B, SEL and VGND loads of the accessed
+* rows stay transistors; karso_array_path is typed out from karso_array by the build
 .include ../cells/column.spice
 .include ../cells/column_peer.spice
-
-.subckt karso_array_path PRE_B SAE SEL SEL_B AWAKE WLM0 WLM1 WLM2 WLM3 WLM4 WLM5 WLM6 WLM7 WLM8 WLM9 WLM10 WLM11 WLM12 WLM13 WLM14 WLM15 WLF0 WLF1 WLF2 WLF3 WLF4 WLF5 WLF6 WLF7 WLF8 WLF9 WLF10 WLF11 WLF12 WLF13 WLF14 WLF15 DL0 DLB0 DL1 DLB1 DL2 DLB2 DL3 DLB3 DL4 DLB4 DL5 DLB5 DL6 DLB6 DL7 DLB7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VGND VDD VSS
-XC0 WLM0 WLM1 WLM2 WLM3 WLM4 WLM5 WLM6 WLM7 WLM8 WLM9 WLM10 WLM11 WLM12 WLM13 WLM14 WLM15 PRE_B SEL_B SEL DL0 DLB0 SAE Q0 AWAKE VGND VDD VSS column_slice
-XC1 WLM0 WLM1 WLM2 WLM3 WLM4 WLM5 WLM6 WLM7 WLM8 WLM9 WLM10 WLM11 WLM12 WLM13 WLM14 WLM15 PRE_B SEL SEL_B DL0 DLB0 AWAKE VGND VDD VSS column_slice_peer
-XC2 WLM0 WLM1 WLM2 WLM3 WLM4 WLM5 WLM6 WLM7 WLM8 WLM9 WLM10 WLM11 WLM12 WLM13 WLM14 WLM15 PRE_B SEL_B SEL DL1 DLB1 SAE Q1 AWAKE VGND VDD VSS column_slice
-XC3 WLM0 WLM1 WLM2 WLM3 WLM4 WLM5 WLM6 WLM7 WLM8 WLM9 WLM10 WLM11 WLM12 WLM13 WLM14 WLM15 PRE_B SEL SEL_B DL1 DLB1 AWAKE VGND VDD VSS column_slice_peer
-XC4 WLM0 WLM1 WLM2 WLM3 WLM4 WLM5 WLM6 WLM7 WLM8 WLM9 WLM10 WLM11 WLM12 WLM13 WLM14 WLM15 PRE_B SEL_B SEL DL2 DLB2 SAE Q2 AWAKE VGND VDD VSS column_slice
-XC5 WLM0 WLM1 WLM2 WLM3 WLM4 WLM5 WLM6 WLM7 WLM8 WLM9 WLM10 WLM11 WLM12 WLM13 WLM14 WLM15 PRE_B SEL SEL_B DL2 DLB2 AWAKE VGND VDD VSS column_slice_peer
-XC6 WLM0 WLM1 WLM2 WLM3 WLM4 WLM5 WLM6 WLM7 WLM8 WLM9 WLM10 WLM11 WLM12 WLM13 WLM14 WLM15 PRE_B SEL_B SEL DL3 DLB3 SAE Q3 AWAKE VGND VDD VSS column_slice
-XC7 WLM0 WLM1 WLM2 WLM3 WLM4 WLM5 WLM6 WLM7 WLM8 WLM9 WLM10 WLM11 WLM12 WLM13 WLM14 WLM15 PRE_B SEL SEL_B DL3 DLB3 AWAKE VGND VDD VSS column_slice_peer
-XC8 WLF0 WLF1 WLF2 WLF3 WLF4 WLF5 WLF6 WLF7 WLF8 WLF9 WLF10 WLF11 WLF12 WLF13 WLF14 WLF15 PRE_B SEL_B SEL DL4 DLB4 SAE Q4 AWAKE VGND VDD VSS column_slice
-XC9 WLF0 WLF1 WLF2 WLF3 WLF4 WLF5 WLF6 WLF7 WLF8 WLF9 WLF10 WLF11 WLF12 WLF13 WLF14 WLF15 PRE_B SEL SEL_B DL4 DLB4 AWAKE VGND VDD VSS column_slice_peer
-XC10 WLF0 WLF1 WLF2 WLF3 WLF4 WLF5 WLF6 WLF7 WLF8 WLF9 WLF10 WLF11 WLF12 WLF13 WLF14 WLF15 PRE_B SEL_B SEL DL5 DLB5 SAE Q5 AWAKE VGND VDD VSS column_slice
-XC11 WLF0 WLF1 WLF2 WLF3 WLF4 WLF5 WLF6 WLF7 WLF8 WLF9 WLF10 WLF11 WLF12 WLF13 WLF14 WLF15 PRE_B SEL SEL_B DL5 DLB5 AWAKE VGND VDD VSS column_slice_peer
-XC12 WLF0 WLF1 WLF2 WLF3 WLF4 WLF5 WLF6 WLF7 WLF8 WLF9 WLF10 WLF11 WLF12 WLF13 WLF14 WLF15 PRE_B SEL_B SEL DL6 DLB6 SAE Q6 AWAKE VGND VDD VSS column_slice
-XC13 WLF0 WLF1 WLF2 WLF3 WLF4 WLF5 WLF6 WLF7 WLF8 WLF9 WLF10 WLF11 WLF12 WLF13 WLF14 WLF15 PRE_B SEL SEL_B DL6 DLB6 AWAKE VGND VDD VSS column_slice_peer
-XC14 WLF0 WLF1 WLF2 WLF3 WLF4 WLF5 WLF6 WLF7 WLF8 WLF9 WLF10 WLF11 WLF12 WLF13 WLF14 WLF15 PRE_B SEL_B SEL DL7 DLB7 SAE Q7 AWAKE VGND VDD VSS column
-XC15 WLF0 WLF1 WLF2 WLF3 WLF4 WLF5 WLF6 WLF7 WLF8 WLF9 WLF10 WLF11 WLF12 WLF13 WLF14 WLF15 PRE_B SEL SEL_B DL7 DLB7 AWAKE VGND VDD VSS column_peer
-.ends
+.include ../build/path/karso_array_path.spice
 
 .subckt column_slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SEL SEL_B DL DLB SAE Q AWAKE VGND VDD VSS
 

@@ -9,7 +9,7 @@ XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q
 .option klu bypass=1
 
 * only the measured nodes, so eight runs at once fit in memory
-.save v(vdd) v(clk) v(q7) v(xk.xcore.sae) v(xk.xcore.wlf0) v(xk.xcore.wlf15) v(xk.xcore.dl7) v(xk.xcore.dlb7)
+.save v(vdd) v(clk) v(q7) v(xk.xcore.xarray.sae_f) v(xk.xcore.wlf0) v(xk.xcore.wlf15) v(xk.xcore.dl7) v(xk.xcore.dlb7)
 .save v(xk.xcore.xper.xdec.plb1) v(xk.xcore.xper.xdec.plb3) v(xk.xcore.xper.xdec.phb0) v(xk.xcore.xper.xdec.phb3) v(xk.xcore.xper.xdec.wlenb)
 
 * bitline development is taken from the wordline's 50% point at the far cell, where the access
@@ -23,17 +23,17 @@ let half = v(vdd)[0] / 2
 let high = 0.9 * v(vdd)[0]
 meas tran clk_u when v(clk)=$&half rise=1 td=89n
 meas tran q_u when v(q7)=$&high rise=1 td=89n
-meas tran sae_u when v(xk.xcore.sae)=$&half rise=1 td=89n
+meas tran sae_u when v(xk.xcore.xarray.sae_f)=$&half rise=1 td=89n
 meas tran wl_u when v(xk.xcore.wlf0)=$&half rise=1 td=89n
 meas tran split100_u when split=0.1 rise=1 td=89n
-meas tran split_u find split when v(xk.xcore.sae)=$&half rise=1 td=89n
+meas tran split_u find split when v(xk.xcore.xarray.sae_f)=$&half rise=1 td=89n
 
 meas tran clk_g when v(clk)=$&half rise=1 td=129n
 meas tran q_g when v(q7)=$&high rise=1 td=129n
-meas tran sae_g when v(xk.xcore.sae)=$&half rise=1 td=129n
+meas tran sae_g when v(xk.xcore.xarray.sae_f)=$&half rise=1 td=129n
 meas tran wl_g when v(xk.xcore.wlf15)=$&half rise=1 td=129n
 meas tran split100_g when split=0.1 rise=1 td=129n
-meas tran split_g find split when v(xk.xcore.sae)=$&half rise=1 td=129n
+meas tran split_g find split when v(xk.xcore.xarray.sae_f)=$&half rise=1 td=129n
 
 * decoder race in slot 6, row 1 to row 15: the enable must fall after both predecodes have moved
 meas tran plb1_g when v(xk.xcore.xper.xdec.plb1)=$&half rise=1 td=129n
