@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was read for faults, one kind of failure at a time: ordinary operation, limits and mode
-changes, and the budgets. A second reading of the plan added R13 to R15. Every finding below changed the plan or the circuit, and each is covered by a bench or a row
+changes, and the budgets. A second reading of the plan added R13 to R15, and a reading of the first landed macro R16 to R24. Every finding below changed the plan or the circuit, and each is covered by a bench or a row
 of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part is not built.
 
 .. list-table::
@@ -160,9 +160,57 @@ of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part i
        on them, and the 0.5 um pull-up keeps VGND below 0.6 V at every corner without a clamp.
      - hold_leakage, hold_snm, hold_snm_cold_skewed, hold_pattern_settled and
        hold_pattern_settled_cold_skewed rows
+   * - R18
+     - serious
+     - The kit cells of the controller, the pin buffers and the Q loads had no junction areas,
+       so the address, SEL and data side of the WLEN and WDEN margins was too fast by an amount
+       not measured.
+     - A build script gives renamed copies of the kit cells in use their junction areas, and
+       the controller and the benches use those copies. The margins moved by less than 25 ps.
+     - wlen_margin and wden_margin rows at every corner
+   * - R19
+     - serious
+     - PRE_B, SAE, SEL, SEL_B, WDEN, WLEN, AWAKE, A_R and D_R were ideal nodes across a macro
+       about 40 um wide, and VGND had no strap resistance between the footer shares.
+     - Each global net carries a 3-segment pi of metal 1 at the macro width, and the footer
+       shares are joined by strap segments. read_path and write_path probe SAE, SEL, PRE_B and
+       the data at the far columns.
+     - read_path, write_path, rw_pattern
+   * - R20
+     - serious
+     - bitline_ratio started at the wordline's 10% point, before the access device conducts,
+       and shared the decoder and wordline delay between both rows.
+     - Bitline development starts at the wordline's 50% point at the far cell. The narrowed
+       footer share is aimed at the column bench, where it fails the VGND lift row. The 100 mV
+       split comes 17 to 45 ps after the wordline, before VGND has risen, so no footer width
+       moves bitline_ratio past 1.10.
+     - bitline_ratio row, column_bitline_ratio and column_vgnd_lift rows, the narrow_footer
+       fault of the column's configuration
+   * - R21
+     - serious
+     - hold_pattern_settled read after wake with time steps up to 2.3 ns, with trapezoidal
+       ringing on the wordlines.
+     - 25 ps time-step marks from the wake to the start of precharge in every read slot after
+       wake, and the tolerances of the other pattern benches.
+     - hold_pattern_settled rows
+   * - R22
+     - serious
+     - CI on a machine of 2 cores, where the landed CI needed about 185 CPU-minutes.
+     - read_path and write_path simulate the critical path, read_snm sweeps by transient ramps,
+       rw_pattern and hold_pattern run at reltol 5e-3 after a study, and make test prints its
+       CPU and wall time. The studies are in the design notes.
+     - the last line of make test in the CI log, and the ci_time item of the pending list while
+       it is over 150 CPU-minutes
    * - R23
      - note
      - The n-well of the array leaks to the substrate in both halves and lowers the cut.
      - Estimated from the drawn n-well with the kit's diode model, it is 1.4 to 8.7% of a cell at
        the hot corners, so hold_leakage carries it in both halves.
      - leakage_terms (nwell_share_pct), hold_leakage
+   * - R24
+     - note
+     - No run covered the sense amplifier's mismatch. Its output latch loaded OUTL and OUTR by
+       its state, which gave it 22 mV of memory and an offset sigma of 19.7 mV.
+     - Inverters ahead of a NOR output latch, an input pair of 8/0.3 and a latch of 4/0.3. The
+       offset sigma is 4.6 to 5.3 mV over the corners.
+     - sense_offset bench, sense_offset_after_0 and sense_offset_after_1 rows
