@@ -840,3 +840,110 @@ gmin at 1e-16 S converged everywhere, but held VGND at ss_cold to 618 mV at wake
 at the hold operating point of hold_leakage, on the side that flatters retention, so it was not
 kept. fs at -40 C is no corner of the configuration, and its run is taken from a scratch deck with
 gmin at 1e-17 S (see the crossings below).
+
+Time of the CI run
+------------------
+
+CI may run on a machine of 2 cores, where its limit is 120 minutes, so the whole of ``make test``
+must stay within 150 CPU-minutes. ``make test`` prints its CPU time (user and system time of
+every process it waited for, build included) and its wall time as its last line.
+
+The whole-macro runs set most of that time. In the rw_pattern run at tt, a slot of 20 ns takes
+about 129 time points, and 88 of them fall within 0.5 ns of the eight clock edges, about 11 an
+edge. Each edge of a PWL source is two breakpoints, and after each one ngspice cuts the step to a
+tenth of the last and then at most doubles it a step. Two stimuli without breakpoints were tried
+on the first 245 ns of rw_pattern at tt: the same points as a behavioural source, and a clock of
+tanh-shaped sine edges with the same 0.1 ns 10 to 90% time and the same 50% crossings. ngspice
+then took 257 and 483 time points, stepped over the clock edges and read no word right, so the
+breakpoints of the pin sources stay. A netlist read without the hspice mode of sign-off took 27%
+less time a Newton iteration but 200 s to read the kit's models, so that mode stays too.
+
+The tolerances were then studied on the same 245 ns at tt (one ngspice thread each, several runs
+at once on 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - abstol
+     - Time points
+     - Iterations
+     - Transient s
+     - Words right
+   * - 2e-3
+     - 1e-11
+     - 1,654
+     - 9,836
+     - 67.3
+     - all
+   * - 5e-3
+     - 1e-11
+     - 1,379
+     - not printed
+     - not printed (analysis 65.5 s against 80.6 s for 2e-3 beside it)
+     - all
+   * - 5e-3
+     - 1e-9
+     - 1,379
+     - 8,163
+     - 56.8
+     - all
+   * - 1e-2
+     - 1e-11
+     - 1,328
+     - 9,358
+     - 57.0
+     - none
+
+A relative tolerance of 1e-2 flips the written cells as the loose charge tolerance did before, so
+5e-3 is a factor of 2 from failure, and rw_pattern and hold_pattern take it only with full runs
+at the corners to show it. rw_pattern at reltol 5e-3 read 32 of 32 words at tt, ss_cold and
+ff_hot. The highest unselected wordline at tt read 3.4 mV against 5.0 mV, because the peak falls
+between coarser time points. hold_pattern at reltol 5e-3 read 32 of 32 words at ff_hot for the checkerboard and its inverse, in 6.2 CPU-minutes a run with about ten simulations at once on the 8 cores, so the bound of 5 CPU-minutes a run is still missed.
+
+read_path and write_path simulate the critical path: the controller, the periphery, the far bit
+pair whole, and the other seven pairs with only rows 0, 1 and 15, which these benches access,
+with their precharge, mux leg, footer share, bitline wires and sense amplifiers. The wordlines of
+the accessed rows, SAE, PRE_B, SEL and VGND keep their transistor loads, and the gated read still
+draws the read current of all 16 columns through the footer. Against the whole macro at tt, both
+with bitline development from the wordline's 50% point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Whole macro
+     - Critical path
+   * - access_ns
+     - 3.2071
+     - 3.2071
+   * - split_mv
+     - 1806.1
+     - 1806.0
+   * - gated_ratio
+     - 1.00018
+     - 1.00022
+   * - bitline_ratio
+     - 1.0089
+     - 1.0120
+   * - wlen_margin_ns
+     - 0.7615
+     - 0.7615
+   * - write_ns
+     - 0.06829
+     - 0.06838
+   * - wden_margin_ns
+     - 0.65507
+     - 0.65437
+   * - precharge_margin_ns
+     - 0.51607
+     - 0.51592
+
+The bitline ratio moves by 0.003 toward its limit, since the sliced pairs' bitlines are lighter.
+The read at tt took 70.9 CPU-s against 100 s for the whole macro, and the write 58 s against
+about 95 s.
+
+read_snm swept the butterfly with dc sweeps, which take about 14 Newton iterations a point in
+the hspice mode. Like hold_snm it now ramps the forcing source over 1 us in a transient. At tt
+its 30 samples gave a mean minus 3 sigma of 318.16 mV against 317.99 mV with the dc sweeps, in 29
+CPU-s against 199 CPU-s.
