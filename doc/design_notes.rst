@@ -859,7 +859,8 @@ breakpoints of the pin sources stay. A netlist read without the hspice mode of s
 less time a Newton iteration but 200 s to read the kit's models, so that mode stays too.
 
 The tolerances were then studied on the same 245 ns at tt (one ngspice thread each, several runs
-at once on 8 cores):
+at once on 8 cores). These runs, and the full runs below, were made on the first landed cell
+(0.35 um pull-ups) with the columns still schematic:
 
 .. list-table::
    :header-rows: 1
