@@ -550,15 +550,17 @@ def periphery(sizes):
     ]
 
     # matched rows: mirrored about the column axis, shorted dummies at the ends
-    w = amp["XPL"]["w"]
+    # every matched device takes two fingers so that both halves carry current the same way
+    w = amp["XPL"]["w"] / 2
     rows.append(Row("latch_p", "p", amp["XPL"]["l"],
-                    [["OUTL", dummy("OUTL", w), "OUTL", g(amp, "XPL"), "VDD", g(amp, "XPR"),
-                      "OUTR", dummy("OUTR", w), "OUTR"]],
-                    [["VDD"], ["OUTL", "OUTR"]], [["OUTL"], ["OUTR"]]))
-    w = amp["XNL"]["w"]
+                    [["VDD", dummy("VDD", w), "VDD", g(amp, "XPL", 2), "OUTL", g(amp, "XPL", 2),
+                      "VDD", g(amp, "XPR", 2), "OUTR", g(amp, "XPR", 2), "VDD",
+                      dummy("VDD", w), "VDD"]],
+                    [["VDD"], ["OUTL", "OUTR"]], [["VDD"], ["OUTR"], ["OUTL"]]))
+    w = amp["XNL"]["w"] / 2
     rows.append(Row("latch_n", "n", amp["XNL"]["l"],
-                    [["SL", dummy("SL", w), "SL", g(amp, "XNL"), "OUTL"],
-                     ["OUTR", g(amp, "XNR"), "SR", dummy("SR", w), "SR"]],
+                    [["SL", dummy("SL", w), "SL", g(amp, "XNL", 2), "OUTL", g(amp, "XNL", 2), "SL"],
+                     ["SR", g(amp, "XNR", 2), "OUTR", g(amp, "XNR", 2), "SR", dummy("SR", w), "SR"]],
                     [["VSS"], ["SL", "SR"], ["OUTL", "OUTR"]], [["SL", "SR"], ["OUTR"], ["OUTL"]]))
     w = amp["XIL"]["w"] / 2
     rows.append(Row("input", "n", amp["XIL"]["l"],
@@ -569,19 +571,26 @@ def periphery(sizes):
     rows.append(Row("tail", "n", amp["XT"]["l"], [stripe("sense_amp", sizes, "XT", "VSS", "TAIL")],
                     [["VSS"], ["TAIL"]], [["SAE"]]))
 
-    # output latch and q driver
-    rows.append(Row("latch_out_n", "n", amp["XLA3"]["l"],
-                    [["LAT", g(amp, "XLA3"), "LA", g(amp, "XLA4"), "VSS", g(amp, "XLB4"), "LB",
-                      g(amp, "XLB3"), "LATB"],
-                     stripe("sense_amp", sizes, "XQN", "Q", "VSS")],
-                    [["VSS"], ["LA", "LB"], ["LAT", "LATB"], ["Q"]],
-                    [["OUTL", "OUTR"], ["LAT"], ["LATB"]]))
-    rows.append(Row("latch_out_p", "p", amp["XLA1"]["l"],
-                    [["LAT", g(amp, "XLA1"), "VDD", g(amp, "XLA2"), "LAT"],
-                     ["LATB", g(amp, "XLB2"), "VDD", g(amp, "XLB1"), "LATB"]],
-                    [["VDD"], ["LAT", "LATB"]], [["OUTL", "OUTR"], ["LATB"], ["LAT"]]))
+    # inverters on OUTL and OUTR, mirrored so that both see the same load
+    rows.append(Row("buffer_n", "n", amp["XOL1"]["l"],
+                    [["OL", g(amp, "XOL1"), "VSS", g(amp, "XOR1"), "OR"]],
+                    [["VSS"], ["OL", "OR"]], [["OUTL", "OUTR"]]))
+    rows.append(Row("buffer_p", "p", amp["XOL2"]["l"],
+                    [["OL", g(amp, "XOL2"), "VDD", g(amp, "XOR2"), "OR"]],
+                    [["VDD"], ["OL", "OR"]], [["OUTL", "OUTR"]]))
+
+    # output latch and q driver, the LATB half on the left
+    rows.append(Row("latch_out_p", "p", amp["XLA3"]["l"],
+                    [["LATB", g(amp, "XLB4"), "LB", g(amp, "XLB3"), "VDD", g(amp, "XLA3"), "LA",
+                      g(amp, "XLA4"), "LAT"]],
+                    [["VDD"], ["LA", "LB"], ["LAT", "LATB"]], [["OL", "OR"], ["LAT"], ["LATB"]]))
     rows.append(Row("driver_p", "p", amp["XQP"]["l"], [stripe("sense_amp", sizes, "XQP", "VDD", "Q")],
                     [["VDD"], ["Q"]], [["LATB"]]))
+    rows.append(Row("latch_out_n", "n", amp["XLA1"]["l"],
+                    [["VSS", g(amp, "XLB2"), "LATB", g(amp, "XLB1"), "VSS", g(amp, "XLA1"), "LAT",
+                      g(amp, "XLA2"), "VSS"],
+                     stripe("sense_amp", sizes, "XQN", "VSS", "Q")],
+                    [["VSS"], ["LAT", "LATB"], ["Q"]], [["OL", "OR"], ["LAT"], ["LATB"]]))
     return rows
 
 
@@ -728,7 +737,7 @@ class Column:
             "DL": [self.lines["gnd"][0]], "DLB": [self.lines["gnd"][1]],
             "SAE": [c - 0.4], "Q": [c], "TAIL": [c + 0.4],
             "SL": [c - 0.8], "SR": [c + 0.8], "OUTL": [c - 1.2], "OUTR": [c + 1.2],
-            "LAT": [c - 1.6], "LATB": [c + 1.6],
+            "OL": [c - 0.8], "OR": [c + 0.8], "LATB": [c - 1.6], "LAT": [c + 1.6],
         }
         reach_array = {"BL", "BLB", "VGND"}
         met2 = []
