@@ -549,8 +549,8 @@ def periphery(sizes):
             [["VDD"], ["SL", "SR"], ["OUTL", "OUTR"]], [["SAE"]]),
     ]
 
-    # matched rows: mirrored about the column axis, shorted dummies at the ends
-    # every matched device takes two fingers so that both halves carry current the same way
+    # matched rows: mirrored about the column axis, shorted dummies at the ends. Each device takes
+    # two fingers, so that both halves carry their current the same way.
     w = amp["XPL"]["w"] / 2
     rows.append(Row("latch_p", "p", amp["XPL"]["l"],
                     [["VDD", dummy("VDD", w), "VDD", g(amp, "XPL", 2), "OUTL", g(amp, "XPL", 2),
@@ -559,8 +559,10 @@ def periphery(sizes):
                     [["VDD"], ["OUTL", "OUTR"]], [["VDD"], ["OUTR"], ["OUTL"]]))
     w = amp["XNL"]["w"] / 2
     rows.append(Row("latch_n", "n", amp["XNL"]["l"],
-                    [["SL", dummy("SL", w), "SL", g(amp, "XNL", 2), "OUTL", g(amp, "XNL", 2), "SL"],
-                     ["SR", g(amp, "XNR", 2), "OUTR", g(amp, "XNR", 2), "SR", dummy("SR", w), "SR"]],
+                    [["SL", dummy("SL", w), "SL", g(amp, "XNL", 2), "OUTL", g(amp, "XNL", 2),
+                      "SL"],
+                     ["SR", g(amp, "XNR", 2), "OUTR", g(amp, "XNR", 2), "SR", dummy("SR", w),
+                      "SR"]],
                     [["VSS"], ["SL", "SR"], ["OUTL", "OUTR"]], [["SL", "SR"], ["OUTR"], ["OUTL"]]))
     w = amp["XIL"]["w"] / 2
     rows.append(Row("input", "n", amp["XIL"]["l"],
@@ -737,6 +739,7 @@ class Column:
             "DL": [self.lines["gnd"][0]], "DLB": [self.lines["gnd"][1]],
             "SAE": [c - 0.4], "Q": [c], "TAIL": [c + 0.4],
             "SL": [c - 0.8], "SR": [c + 0.8], "OUTL": [c - 1.2], "OUTR": [c + 1.2],
+            # OL and OR take the x of SL and SR, whose spines end at the input row
             "OL": [c - 0.8], "OR": [c + 0.8], "LATB": [c - 1.6], "LAT": [c + 1.6],
         }
         reach_array = {"BL", "BLB", "VGND"}
