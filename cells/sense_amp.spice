@@ -1,6 +1,8 @@
 * latch-type voltage sense amplifier with output latch and Q driver
 .subckt sense_amp DL DLB SAE Q VDD VSS
 
+* junction areas from the drawn column, written by layout/column.py --update
+
 * tail
 XT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.76 as=0.76 pd=5.52 ps=5.52
 
