@@ -91,7 +91,10 @@ and VDD contacts with the other. Rows 15 to 8 (on VGND) sit next to the peripher
 never taps the substrate: every NMOS body is on VSS through p taps, and the n-wells are on VDD.
 The periphery is a stack of transistor rows with vertical gates, wired on met1 tracks and met2
 spines, with VSS and VDD on met3 trunks at both sides. The input pair and both halves of the
-latch are mirrored about the column's axis with shorted dummies at the ends of their rows.
+latch are mirrored about the column's axis with shorted dummies at the ends of their rows. Each of
+these devices is drawn in two fingers, so the two halves carry their current in the same
+directions. The inverters on OUTL and OUTR share a row each for n and p, mirrored as well, so
+both nodes see the same load.
 
 Every transistor's junction areas and perimeters in the cells' netlists come from the drawing
 (`layout/column.py --update` writes them, `--areas` prints them, and a test compares both). A
@@ -105,21 +108,22 @@ The picture is made by `make picture` from the drawn column. The figures below c
 
 | Figure | Value |
 |---|---|
-| width x height | 6.01 x 58.58 um (column.area_um2 = 352.07 um2) |
+| width x height | 6.02 x 68.55 um (column.area_um2 = 412.67 um2) |
 | DRC, KLayout deck and Magic's full rules | no error |
 | LVS, Magic and Netgen | match |
 
 | Corner | ungated row 0, ps | gated row 15, ps | bitline_ratio (at most 1.10) | VGND lift, mV (at most 50) |
 |---|---|---|---|---|
-| tt | 24.2 | 24.7 | 1.021 | 28.0 |
-| ss_cold | 41.4 | 42.3 | 1.020 | 18.1 |
-| ff_hot | 16.8 | 17.2 | 1.021 | 40.7 |
-| sf_hot | 28.0 | 28.7 | 1.024 | 32.1 |
-| fs_hot | 43.8 | 45.0 | 1.027 | 24.6 |
+| tt | 27.6 | 28.2 | 1.022 | 28.9 |
+| ss_cold | 46.9 | 47.7 | 1.016 | 18.7 |
+| ff_hot | 19.2 | 19.6 | 1.021 | 42.2 |
+| sf_hot | 32.0 | 32.8 | 1.025 | 33.2 |
+| fs_hot | 51.8 | 53.6 | 1.035 | 24.8 |
 
 The times run from the wordline's 50% point to a 100 mV split on the bitlines, in the column
-testbench `benches/column_bitline.sp`. The two path benches were run once each at ss_cold with
-the far column (14) drawn and extracted (`signoff sim signoff/karso.toml BENCH --corner ss_cold`).
+testbench `benches/column_bitline.sp`. The two path benches were run once each at ss_cold
+(`signoff sim signoff/karso.toml BENCH --corner ss_cold`) with the far column (14) drawn and
+extracted, on the drawing of the earlier sense amplifier with its NAND output latch.
 The schematic figures are those of the CI run in Results, taken before the path benches were
 sliced and before bitline development was taken from the wordline's 50% point.
 
