@@ -840,3 +840,29 @@ gmin at 1e-16 S converged everywhere, but held VGND at ss_cold to 618 mV at wake
 at the hold operating point of hold_leakage, on the side that flatters retention, so it was not
 kept. fs at -40 C is no corner of the configuration, and its run is taken from a scratch deck with
 gmin at 1e-17 S (see the crossings below).
+
+Rows of the redesigned sense amplifier
+--------------------------------------
+
+After the sense amplifier's redesign the column script stopped at the row latch_out_n. The rows
+of the output latch had been written for the NAND latch, with OUTL and OUTR on its gates, and each
+row checks that its gate nets are those of its gate tracks. The NOR latch takes OL and OR on its
+gates, and the inverters that drive them had no row. The inverters now have an n row and a p row
+of their own below the tail, each mirrored about the column's axis. The NOR latch is drawn in one
+p island and one n island with its LATB half on the left, next to the spines of LATB and OL.
+
+The single-finger latch devices of the first drawing carried their current in opposite directions
+in the two halves. Each matched device now has two fingers (4 um for the input pair, 2 um for the
+latch), with the shorted dummies still at the ends of the rows. The n row of the latch, two
+islands with their taps, is 5.75 um wide and sets the column's width at 6.02 um, against 5.55 um
+before. The column grew from 59.25 to 68.55 um in height.
+
+Junction areas of the redesigned amplifier
+------------------------------------------
+
+The redesigned netlist came with estimated junction areas, so the test that compares the netlists
+with the drawing failed on sense_amp. The estimates took each input device as one diffusion of
+1.2 um2 on either side and left the stack nodes of the NOR latch (LA and LB) without contacts. The
+drawing shares the middle TAIL diffusion between two fingers (ad 1.16 um2, as 1.74 um2 for XIL)
+and contacts LA and LB (0.258 um2 on either side of XLA3). The areas are now written from the
+drawing by ``layout/column.py --update``, which leaves w and l as they are.
