@@ -33,7 +33,8 @@ class Sequence:
     macro: str = "xk.xcore.xarray."  # path of the array in the deck, for the power-up state of the cells
     max_step_ns: float = 1.0
     preset: bool = False  # cells start in the checkerboard instead of being written
-    fine: tuple = ()  # (slot, from, to) in ns after the slot's edge 0, stepped at most MARK_NS apart
+    fine: tuple = ()  # (slot, from, to) in ns after the slot's edge 0, stepped at most mark_ns apart
+    mark_ns: float = MARK_NS
     sliced_rows: tuple = ()  # rows held by the columns outside the far bit pair, where the deck slices them
 
     def edge0_ns(self, index):
@@ -119,12 +120,13 @@ def hold_pattern_settled(hold_ns=1e10):
     slots = [Slot("sleep"), Slot("sleep", clock_stop_ns=hold_ns)]
     slots += [Slot("read", address, checkerboard(address)) for address in [*range(WORDS // 2, WORDS), 0]]
 
-    # the largest step suits the hold, so every read after wake is marked from edge 0 to the start
-    # of precharge, and the first one from the wake half a period before it
-    fine = ((2, -2.7, 8.0),) + tuple((index, 0.2, 8.0) for index in range(3, len(slots)))
+    # the largest step suits the hold, so from the wake to the end marks every 0.5 ns hold the step
+    # within that of the other pattern benches; 25 ps marks there took over 9 CPU-minutes a run
+    fine = ((2, -2.7, SLOT_NS * (len(slots) - 2) + PERIOD_NS),)
 
     # ngspice takes 1e-11 of the largest step as its smallest, so the step is kept far below the hold
-    return Sequence("hold_pattern_settled", slots, inverted_data=True, max_step_ns=2e7, preset=True, fine=fine)
+    return Sequence("hold_pattern_settled", slots, inverted_data=True, max_step_ns=2e7, preset=True, fine=fine,
+                    mark_ns=0.5)
 
 
 SEQUENCES = {"rw_pattern": rw_pattern, "hold_pattern": hold_pattern, "hold_pattern_settled": hold_pattern_settled,
@@ -191,10 +193,10 @@ def stimulus(sequence):
 
     # time-step marks: a bitline splits by 100 mV in tens of ps, where ngspice would step 200 ps
     for number, (index, start, stop) in enumerate(sequence.fine):
-        pulses = math.ceil((stop - start) / (4 * MARK_NS))
-        mark = f"{MARK_NS * 1000:g}p"
+        pulses = math.ceil((stop - start) / (4 * sequence.mark_ns))
+        mark = f"{sequence.mark_ns * 1000:g}p"
         lines.append(f"VMARK{number} MARK{number} 0 PULSE(0 1m {sequence.edge0_ns(index) + start:.12g}n "
-                     f"{mark} {mark} {mark} {4 * MARK_NS * 1000:g}p {pulses})")
+                     f"{mark} {mark} {mark} {4 * sequence.mark_ns * 1000:g}p {pulses})")
         lines.append(f"RMARK{number} MARK{number} 0 1k")
 
     # power-up state, so the operating point leaves no cell at its metastable point

@@ -795,9 +795,14 @@ Time steps and operating point of the settled hold
 hold_pattern_settled read its words after wake with time steps of up to 2.3 ns, because its
 largest step suits the 10 s hold. A falling wordline read 0.39, -0.10, +0.11 and -0.07 V on
 successive points, the ringing of the trapezoidal rule on steps longer than the edge, and
-wordlines reached 1.705 V on a supply of 1.62 V. The stimulus now carries 25 ps time-step marks
-from the wake to the start of precharge in every read slot after it, and the deck takes the
-relative, node and charge tolerances of the other pattern decks.
+wordlines reached 1.705 V on a supply of 1.62 V. The deck now takes the relative, node and
+charge tolerances of the other pattern decks, and the stimulus carries time-step marks from the
+wake to the end of the run. With 25 ps marks from edge 0 to the start of precharge in every read
+slot, as read_path has over its measured edges, the run at tt took 15,326 time points and 10.7
+CPU-minutes, which six such runs in CI cannot afford. The marks now fall every 0.5 ns, half the
+largest step of rw_pattern, and the run at tt took 5,703 time points, 4,874 of them after the
+wake. It read its 17 words with the highest unselected wordline at 9.1 mV, against 9.3 mV with the
+25 ps marks.
 
 With those tolerances, abstol included, the first runs at ss_cold and at fs, -40 C started from
 a false operating point. Dynamic gmin stepping failed, true gmin stepping reported success, and
