@@ -287,17 +287,19 @@ The first run of sense_offset at tt, with no mismatch, found the amplifier turni
 +22.1 mV after a read of 0 and -22.4 mV after a read of 1. The NAND output latch hung directly
 on OUTL and OUTR, and its state set their loads: on the side whose latch output was low the
 n-channel gate was inverted, on the other side it was off. The latch therefore favoured the last
-value read by 22 mV. With 30 mismatch samples the offset sigma was 19.7 mV, and the mean plus
-and minus 3 sigma spanned -68 to +50 mV, against a sigma of 10 mV in the architecture. Runs of 10
-samples at tt showed where it came from: 11.3 mV with the cross-coupled latch at 2/0.3 instead of
-1/0.15, 8.2 mV with the input pair at 8/0.3 as well, and 5.7 mV with the latch at 4/0.3.
+value read by 22 mV. The amplifier now drives a NOR output latch through two inverters, whose
+loads on OUTL and OUTR are equal whatever the latch holds, and the two thresholds agree within the
+0.1 mV step of the search.
 
-The amplifier now drives a NOR output latch through two inverters, whose loads on OUTL and OUTR
-are equal whatever the latch holds, and has an input pair of 8/0.3 and a latch of 4/0.3. The two
-thresholds then agree within the 0.1 mV step of the search. The bench also showed that at
-ss_cold a search decided by Q at 1.5 ns read a false 5 mV difference between the two thresholds,
-because near the threshold the latch takes longer than that to reach Q. It now decides by the
-sign of OUTR against OUTL at the end of the run.
+With the latch buffered, 30 mismatch samples at tt still gave an offset sigma of 19.7 mV, and the
+mean minus and plus 3 sigma spanned -68 to +50 mV, against a sigma of 10 mV in the architecture.
+Runs of 10 samples at tt showed where it came from: 11.3 mV with the cross-coupled latch at 2/0.3
+instead of 1/0.15, 8.2 mV with the input pair at 8/0.3 instead of 4/0.25 as well, and 5.7 mV
+with the latch at 4/0.3, which the amplifier now has.
+
+At ss_cold a search decided by Q at 1.5 ns read a false 5 mV difference between the two
+thresholds, because near the threshold the latch takes longer than that to reach Q. The bench
+decides by the sign of OUTR against OUTL at the end of the run instead.
 
 ``signoff sim signoff/karso.toml sense_offset --corner tt,ss_cold,ff_hot,sf_hot,fs_hot`` (30
 samples at each corner, schematic) then gave these offsets, both thresholds alike:
@@ -399,8 +401,185 @@ of the same decks, at a second or two each, showed the cause:
 
 Taking the areas out of the nfets of any one kit cell type alone did not help. The deck keeps the
 default abstol and gmin at 1e-18 S, with which the operating point converged at ss_cold, fs_hot
-and sf, -40 C. A run with
-gmin at 1e-16 S converged everywhere, but held VGND at ss_cold to 618 mV at wake against 671 mV
-at the hold operating point of hold_leakage, on the side that flatters retention, so it was not
-kept. fs at -40 C is no corner of the configuration, and its run is taken from a scratch deck with
+and sf, -40 C. A run with gmin at 1e-16 S converged at both cold corners, but held VGND at ss_cold
+to 618 mV at wake against 671 mV at the hold operating point of hold_leakage, on the side that
+flatters retention, so it was not kept. fs at -40 C is no corner of the configuration, and its run is taken from a scratch deck with
 gmin at 1e-17 S (see the crossings below).
+
+With the final deck, ``signoff sim signoff/karso.toml hold_pattern_settled`` read 17 of 17 words at
+ss_cold (VGND 663 mV at wake, unselected wordlines at most 3.7 mV) and at fs_hot (515 mV, 8.5 mV).
+The marks cost time: a run took about 16 CPU-minutes at ss_cold and 9 at fs_hot, against 2.6 to
+5.4 minutes before.
+
+Crossings
+---------
+
+Each block's shortest benches were run once, outside CI, at the crossings of the specification's
+ranges that the corners leave out, on this design: the kit cells with junction areas, the global
+wires and VGND strap, and the widened sense amplifier, with the bitcell and footer of the corners'
+runs. Every figure comes from the schematic. The commands are ``make crossings`` (the
+configuration's corners, ``--at vdd=1.62`` for fast and hot at low supply and ``--at temp=-40``
+for the skewed corners) and, for the passives, ``signoff sim`` on a scratch copy of the
+configuration whose two corners are ss, 1.62 V, -40 C with res and cap low and wire_r = 0.75,
+wire_c = 0.91, and ff, 1.98 V, 125 C with res and cap high and wire_r = 1.33, wire_c = 1.08. The
+kit's res and cap corners move only its own resistors and capacitors, which the macro does not
+use, so the passives are the estimated wires alone. The hold and SNM benches hold no wire, and
+take no passive crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss, -40 C
+     - ff, 1.62 V, 125 C
+     - sf, -40 C
+     - sf, 125 C
+     - fs, -40 C
+     - fs, 125 C
+     - ss, fast wires
+     - ff, slow wires
+   * - hold leakage cut %
+     - at least 30
+     - 49.4 (CI)
+     - 30.5
+     - 49.2
+     - 30.6 (CI)
+     - no operating point; 49.2 at gmin 1e-17 S
+     - 7.67 (CI), unmet
+     - none
+     - none
+   * - hold SNM, mean minus 3 sigma, mV
+     - at least 100
+     - 236 (CI)
+     - 512
+     - 382
+     - met (CI)
+     - no operating point; 237 and 246 in 2 samples at gmin 1e-17 S
+     - 250 (CI)
+     - none
+     - none
+   * - read SNM, mean minus 3 sigma, mV
+     - at least 60
+     - met (CI)
+     - 230
+     - 247
+     - 201 (CI)
+     - 339
+     - met (CI)
+     - none
+     - none
+   * - sense offset, mean minus and plus 3 sigma, mV
+     - within 50
+     - -16.4, 11.3
+     - -19.1, 13.3
+     - -16.6, 11.4
+     - -18.3, 12.7
+     - -16.7, 11.4
+     - -18.9, 13.1
+     - -16.4, 11.3
+     - -18.0, 12.4
+   * - read access, ns
+     - at most 6
+     - 3.795
+     - 3.314
+     - 3.594
+     - 3.451
+     - 3.469
+     - 3.492
+     - 3.791
+     - 3.116
+   * - gated over ungated bitline development
+     - at most 1.10
+     - 1.005
+     - 1.007
+     - 1.007
+     - 1.008
+     - 1.003
+     - 1.007
+     - 1.006
+     - 1.010
+   * - WLEN margin, ns
+     - at least 0
+     - 0.958
+     - 0.873
+     - 0.945
+     - 1.004
+     - 0.861
+     - 1.001
+     - 0.973
+     - 0.621
+   * - write of a gated cell, ns
+     - at most 2
+     - 0.102
+     - 0.068
+     - 0.067
+     - 0.071
+     - 0.094
+     - 0.110
+     - 0.100
+     - 0.055
+   * - WDEN margin, ns
+     - at least 0
+     - 0.918
+     - 0.783
+     - 0.903
+     - 0.903
+     - 0.762
+     - 0.843
+     - 0.916
+     - 0.559
+   * - words read after the settled hold
+     - 17
+     - 17
+     - not run
+     - 17 (CI)
+     - 17 (CI)
+     - 17 at gmin 1e-17 S
+     - 17
+     - not run
+     - not run
+
+Figures marked CI come from the CI run of the commit before these changes, which did not touch the
+cells of the hold, SNM and leakage benches. The ff, 1.62 V, 125 C hold leakage cut of 30.5% is the
+thinnest margin met, and ff at 1.62 V and -40 C, run by the write and hold SNM rows on the way,
+gave a write of 0.060 ns and a hold SNM of 346 mV. Swapping the wire corners against the
+transistors moved no figure by more than 15 ps (the WLEN margin at ss) or 0.1 mV of offset, as
+the wires are a few percent of each load. The fs, -40 C crossing is the only one where a block did not give its figure, and the next
+section explains it.
+
+Retention at fs, -40 C
+----------------------
+
+At fs, 1.62 V, -40 C the operating point of the hold fails in hold_leakage, in every sample of
+hold_snm that was tried (3 of 30, stopped there) and in the whole-macro settled hold, all at gmin
+1e-18 S, and ngspice falls back to a transient operating point or, in the settled hold, lands on
+the false solution of the note above. The currents are of femtoamperes a cell there, and Newton
+does not converge from its first guess. Scratch copies of the same decks with gmin at 1e-17 S,
+run outside the configuration, converge by plain Newton:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck at fs, -40 C
+     - VGND mV
+     - Result
+   * - hold_leakage, gmin 1e-17 S
+     - 707
+     - every cell held, cut 49.2%, gmin share 1.6%
+   * - hold_leakage, gmin 1e-16 S
+     - 618
+     - every cell held, gmin share 14%
+   * - hold_snm, gmin 1e-17 S, samples 1 and 2
+     - 701, 729
+     - hold SNM 237 and 246 mV, every cell held
+   * - hold_pattern_settled, gmin 1e-17 S
+     - 659 at wake
+     - 17 of 17 words, unselected wordlines at most 5.3 mV
+
+The hold VGND at fs, -40 C is therefore about 0.7 V. VGND moved by 89 mV between gmin shares of
+14% and 1.6%, so at the configuration's gmin it would sit some 10 mV higher. The 10 s of the
+settled hold leave it 48 mV below the operating point at the same gmin. The VGND near 1 V and the SNM of 168 to 173 mV
+that the hold SNM bench gave there before lie further off than gmin or the settling time can
+explain, and these runs do not show where they came from. A row at this crossing needs the hold
+benches to converge there at the configuration's gmin.
