@@ -583,3 +583,12 @@ settled hold leave it 48 mV below the operating point at the same gmin. The VGND
 that the hold SNM bench gave there before lie further off than gmin or the settling time can
 explain, and these runs do not show where they came from. A row at this crossing needs the hold
 benches to converge there at the configuration's gmin.
+
+Average power after the loads
+-----------------------------
+
+``signoff sim signoff/karso.toml power --corner tt`` on the schematic with the kit cells' junction
+areas, the global wires and the larger sense amplifier gave 229.8 uW, of which the controller
+took 83.1 uW, against 188 and 70 uW in the CI run before. The row of 250 uW is met, but the
+figure is above the 225 uW at which the controller's fast state is to be cut further. The split
+of the 29 uW outside the controller between the sense amplifiers and the wires has not been run.
