@@ -337,7 +337,9 @@ The rows sense_offset_after_0 and sense_offset_after_1 hold both ends within 50 
 still has 50 mV beyond the worst offset. A sample takes 4 to 5 s of CPU, 12 minutes over the five
 corners. The bench drives SAE from a kit buf_1 over the macro-wide wire, whose rise (10 to 90%)
 of 297 ps at tt and 513 ps at ss_cold is slower than the 205 and 280 ps that the macro's driver
-gives the far sense amplifiers.
+gives the far sense amplifiers. With the new amplifier and the loads below, ``signoff sim
+signoff/karso.toml rw_pattern --corner tt`` read 32 of 32 words, with unselected wordlines at most
+4.5 mV. rw_pattern and hold_pattern were not run at the other corners.
 
 Global wires and the VGND strap
 -------------------------------
