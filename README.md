@@ -165,7 +165,8 @@ make run     # the main job: writes and reads the 32-word pattern at the typical
 make test    # the tests: pytest, then signoff run on each configuration in signoff/
 ```
 
-`make test` takes 27 to 35 minutes on 8 cores, most of it in the 33 whole-macro runs.
+`make test` prints its CPU and wall time as its last line. Most of both goes into the 22
+whole-macro runs.
 `make crossings` runs the shortest benches of each block once at the crossings of the supply,
 temperature and process ranges that the corners leave out, and writes its logs to
 `build/crossings/`. It is not part of CI.
@@ -177,6 +178,8 @@ temperature and process ranges that the corners leave out, and writes its logs t
 | signoff | the project's sign-off command. It runs every bench over the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in `signoff/pending`. |
 | ngspice 45 | every bench |
 | Yosys with read_slang | synthesis of the controller |
+| KLayout (klayout.db in `$PYTHON_EXE`) | the column's layout script and picture, and DRC |
+| Magic and Netgen | DRC, LVS and extraction of the column, run by signoff |
 | SKY130 PDK at `$PDK_ROOT` | device models and sky130_fd_sc_hd cells |
 | Python 3 with numpy and pytest | stimulus, measurement scripts, footer sizing and tests |
 
