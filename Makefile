@@ -21,7 +21,7 @@ setup:
 
 ctrl: $(CTRL_SPICE)
 
-$(CTRL_SPICE): rtl/karso_ctrl.sv rtl/synth.tcl scripts/ctrl_spice.py
+$(CTRL_SPICE): rtl/karso_ctrl.sv rtl/synth.tcl scripts/ctrl_spice.py scripts/kit_cells.py
 	mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
 	$(PYTHON) scripts/ctrl_spice.py build/ctrl/karso_ctrl.json $@ --prefix karso_hd_

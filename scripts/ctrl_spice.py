@@ -7,9 +7,11 @@ import os
 import re
 import sys
 
+import kit_cells
+from kit_cells import KIT_SPICE
+
 TOP = "karso_ctrl"
 CELL_PREFIX = "sky130_fd_sc_hd__"
-KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # pin order of the subcircuit, as (port, bit) pairs
 PINS = (
@@ -37,37 +39,15 @@ def pin_name(port, bit):
 def read_kit(path):
     """Port lists and device counts of every subcircuit in the kit SPICE."""
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise NetlistError(f"cannot read kit SPICE {path}: {error}") from error
-
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+        subcircuits = kit_cells.read_kit(path)
+    except kit_cells.KitError as error:
+        raise NetlistError(str(error)) from error
 
     cells = {}
-    current = None
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            if len(words) < 2:
-                raise NetlistError(f"garbled .subckt line in {path}: {line!r}")
-            current = words[1]
-            ports = [word for word in words[2:] if "=" not in word]
-            cells[current] = {"ports": ports, "devices": 0}
-        elif key == ".ends":
-            current = None
-        elif current and key[0] in "xm":
-            cells[current]["devices"] += 1
-    if not cells:
-        raise NetlistError(f"no subcircuits in kit SPICE {path}")
+    for name, lines in subcircuits.items():
+        ports = [word for word in lines[0].split()[2:] if "=" not in word]
+        devices = sum(1 for line in lines[1:-1] if line.split() and line.split()[0][0].lower() in "xm")
+        cells[name] = {"ports": ports, "devices": devices}
     return cells
 
 
