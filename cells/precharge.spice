@@ -3,10 +3,10 @@
 
 * junction areas from the drawn column, written by layout/column.py --update
 
-* 25 fF bitline back to VDD well inside the 15 ns precharge phase
-XPBL BL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.294 as=0.294 pd=2.38 ps=2.38
-XPBLB BLB PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.294 as=0.294 pd=2.38 ps=2.38
+* minimum width still restores a 30 fF bitline in under 1 ns of the 15 ns precharge phase
+XPBL BL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.147 pd=1.54 ps=1.54
+XPBLB BLB PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.147 pd=1.54 ps=1.54
 
-* equalise, small because the bitlines only differ by the last write's swing
-XEQ BL PRE_B BLB VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.224 pd=1.98 ps=1.98
+* equalise
+XEQ BL PRE_B BLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.147 pd=1.54 ps=1.54
 .ends

@@ -6,15 +6,15 @@
 * tail
 XT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.76 as=0.76 pd=5.52 ps=5.52
 
-* input pair, 8/0.3 each
-XIL SL DL TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=1.16 as=1.74 pd=8.58 ps=12.87
-XIR SR DLB TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=1.16 as=1.74 pd=8.58 ps=12.87
+* input pair at 4/0.3, whose gates load DL and DLB on every access; 8/0.3 cost 8 uW of average power
+XIL SL DL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=0.58 as=0.87 pd=4.58 ps=6.87
+XIR SR DLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=0.58 as=0.87 pd=4.58 ps=6.87
 
-* cross-coupled latch at 4/0.3, since its mismatch, not the input pair, sets most of the untrimmed offset
-XNL OUTL OUTR SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XNR OUTR OUTL SR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XPL OUTL OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=0.58 as=0.87 pd=4.58 ps=6.87
-XPR OUTR OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=0.58 as=0.87 pd=4.58 ps=6.87
+* cross-coupled latch at 2/0.3, longer than minimum since its mismatch sets most of the untrimmed offset
+XNL OUTL OUTR SL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XNR OUTR OUTL SR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XPL OUTL OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.435 pd=2.58 ps=3.87
+XPR OUTR OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.29 as=0.435 pd=2.58 ps=3.87
 
 * reset high while SAE is low, inner nodes too so no charge is left from the last read
 XRL OUTL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.224 as=0.224 pd=1.98 ps=1.98
