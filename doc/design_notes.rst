@@ -1171,3 +1171,47 @@ areas, the global wires and the larger sense amplifier gave 229.8 uW, of which t
 took 83.1 uW, against 188 and 70 uW in the CI run before. The row of 250 uW is met, but the
 figure is above the 225 uW at which the controller's fast state is to be cut further. The split
 of the 29 uW outside the controller between the sense amplifiers and the wires has not been run.
+
+Average power with the drawn column
+-----------------------------------
+
+The CI run of the macro with its eight drawn columns extracted gave 273.2 uW at tt, against the
+limit of 250 uW (controller 83.3 uW). The loads branch had given 229.8 uW with the same controller
+and the schematic columns. A transient of the power deck with its supply currents written showed
+no static current (under 1 uA in the quiet part of every slot), so the rise is dynamic. A read
+slot took 4.8 pJ from the core supply and a write slot 2.8 pJ. A read spent about 605 fC in the
+sense window and 680 fC more than a write in the precharge window, which is the sense
+amplifiers' evaluation and reset. The extraction puts about 10 fF of wiring on each of OUTL and
+OUTR, 6 fF on SL, SR and TAIL, 7 fF on DL and DLB, 10 fF on each bitline and 5 fF on SAE in every
+drawn column, and the drawn diffusion of TAIL, SL and SR is large.
+
+Copies of the CI's power deck with device sizes scaled in the extracted netlist (an estimate,
+with the junction perimeters left as drawn) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Core uW
+     - Total uW
+   * - none (the CI run)
+     - 189.6
+     - 272.7
+   * - sense amplifier input pair 8/0.3 to 4/0.3
+     - 181.1
+     - 264.2
+   * - and its cross-coupled latch 4/0.3 to 2/0.3
+     - 173.8
+     - 256.9
+   * - and the precharge at 0.42 um and the mux legs at 0.63 um
+     - 161.4
+     - 244.4
+
+Clock gating of the controller's access, write, sense and sleep registers was estimated at
+about 4 uW net, since each gate costs about half of what it saves on so few registers, and was not
+made. The amplifier, the precharge and the mux legs now have those sizes, and the drawing follows
+them. With them, ``signoff sim signoff/karso.toml power --corner tt`` gave 235.1 uW
+(controller 83.2 uW), the column configuration passed DRC, LVS, its rows and both faults with the
+column at 6.02 x 62.87 um, and the sense amplifier's offset at tt had a sigma of 8.55 mV and a mean
+minus 3 sigma of -30.2 mV against the bound of 50 mV. read_path at ss_cold gave 4.058 ns of access
+and write_path at ss_cold 0.110 ns of write, both with the drawn column.
