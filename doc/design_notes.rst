@@ -148,162 +148,6 @@ strip 2.05 um wide along the column, 2.29 um2 and 2.49 um of edge a cell, and th
 0.00001 pA at tt. That is 1.7% of a cell at ff_hot, 1.4% at sf_hot and 8.7% at fs_hot, so
 hold_leakage carries it in both halves.
 
-Design attempts at the fs_hot cut
----------------------------------
-
-Three changes were tried on the drawn junction areas, each aimed at the fs_hot cut. Each line below
-is ``signoff sim signoff/karso.toml hold_leakage --corner C --samples 0`` at every corner, on the
-schematic, with the footer off. The cut is that of the array against the footer-bypassed array, and
-the leakage is that of the whole array of 256 cells with the footer off, n-well included, in pA.
-Where two designs meet the rows, the one with the lower absolute leakage is kept, because a cut
-must never come from a leakier ungated half.
-
-The starting point was the drawn cell with 0.35 um pull-ups and 0.84 um pull-downs, footer
-86.4/0.25 um. On the drawn areas VGND rose to 1.29 V at fs_hot and all 128 gated cells lost their
-data, so a diode-connected nfet_01v8 clamp (0.42/8 um in each of the 16 footer shares, the weakest
-that the sizing script could draw) was added. Any drawable clamp pins VGND in subthreshold, far
-below the hold SNM limit, so it costs cut at every corner.
-
-Attempt 1 swept the pull-up length on the drawn areas, with and without the clamp. Attempt 2
-narrowed the pull-down, and with it the storage-node diffusion, on the 0.5 um pull-up, with the
-read SNM as the bound. Attempt 3 swept the footer length again in finer steps (0.15, 0.2, 0.25,
-0.3 and 0.35 um and the longer ones) for the hot corners, and sized the footer width for the read
-current of the narrower cell. The footer stays at 0.25 um, the least leaky length for a 50 mV
-access lift, and narrows to 73.2 um (4.57 um a share), which raises VGND at the hot corners.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Design
-     - Cut tt
-     - Cut ss_cold
-     - Cut ff_hot
-     - Cut sf_hot
-     - Cut fs_hot
-     - Array tt
-     - Array ss_cold
-     - Array ff_hot
-     - Array sf_hot
-     - Array fs_hot
-   * - start: pull-up 0.35, pull-down 0.84, footer 86.4, clamp
-     - 38.2%
-     - 45.9%
-     - 33.0%
-     - 33.2%
-     - 6.2%
-     - 272
-     - 69.4
-     - 48,800
-     - 39,300
-     - 22,000
-   * - 1: pull-up 0.25, clamp
-     - 38.9%
-     - 46.5%
-     - 20.4%
-     - 32.7%
-     - 7.9%
-     - 499
-     - 132
-     - 127,600
-     - 41,900
-     - 184,900
-   * - 1: pull-up 0.5, clamp
-     - 35.0%
-     - 42.9%
-     - 34.0%
-     - 33.3%
-     - 2.5%
-     - 107
-     - 22.0
-     - 44,700
-     - 39,000
-     - 10,600
-   * - 1: pull-up 0.5, no clamp
-     - 47.1%
-     - 47.9%
-     - 39.0%
-     - 36.4%
-     - 2.6%
-     - 87.2
-     - 20.1
-     - 41,400
-     - 37,200
-     - 10,600
-   * - 1: pull-up 0.7, no clamp
-     - 48.0%
-     - 48.7%
-     - 39.0%
-     - 36.4%
-     - 2.4%
-     - 123
-     - 32.6
-     - 41,400
-     - 37,200
-     - 10,000
-   * - 2: pull-up 0.5, pull-down 0.64
-     - 46.9%
-     - 47.9%
-     - 36.8%
-     - 36.7%
-     - 1.8%
-     - 78.1
-     - 20.1
-     - 33,600
-     - 35,900
-     - 9,840
-   * - 2: pull-up 0.5, pull-down 0.55
-     - 46.6%
-     - 47.9%
-     - 35.3%
-     - 36.7%
-     - 1.5%
-     - 73.0
-     - 20.1
-     - 29,200
-     - 34,400
-     - 9,250
-   * - 2: pull-up 0.5, pull-down 0.5
-     - 47.0%
-     - 47.9%
-     - 36.2%
-     - 38.5%
-     - 1.8%
-     - 70.0
-     - 20.1
-     - 26,300
-     - 33,200
-     - 8,950
-   * - 3: as 2 with pull-down 0.55, footer 73.2 (kept)
-     - 47.1%
-     - 47.9%
-     - 37.0%
-     - 38.3%
-     - 2.0%
-     - 72.3
-     - 20.1
-     - 28,500
-     - 33,600
-     - 9,240
-
-The 0.25 um pull-up without a clamp lost every gated cell at ff_hot and fs_hot. With the clamp its
-fs_hot cut is the highest seen, 7.9%, but the ff_hot cut falls to 20.4% and the array leaks eight
-times more at fs_hot than with the 0.35 um pull-up. The 0.35 um pull-up with the clamp meets the other corners with a 6.2% cut at
-fs_hot, at 2.4 times the leakage of the kept design there and 3.8 times at tt. From 0.5 um up the
-off pull-up leaks less than the junctions at fs_hot, VGND stays near 40 mV there and the clamp is
-no longer needed, and without it VGND rises at every other corner. The 0.7 um pull-up leaks 6% less
-at fs_hot but 41% more at tt and 62% more at ss_cold than 0.5 um, so 0.5 um was kept. Each narrower
-pull-down lowers the leakage at every hot corner and lowers the fs_hot cut too, because it takes
-away pull-down channel current that a raised VGND could cut and leaves the bitline junctions. The
-0.5 um pull-down was run with the drawn footer of 73.2 um. It leaks 8% less than the kept
-design at ff_hot and 0 to 3% less at the other corners, but its read SNM at sf_hot is 61.2 mV
-against the limit of 60 mV (with the footer sized for its own read current, 69.7 um), which is
-well inside the error of a 3 sigma figure taken from 30 samples (about 11 mV), so 0.55 um, at
-82.5 mV, was kept. Apart from it, the kept design has the lowest array leakage of all at every
-corner, and its fs_hot cut is 2.0%.
-Every row but the last was run with the footer share's estimated junction areas, the last with
-those of the drawn footer, which are smaller. With the estimated areas the kept design gave 36.0% at
-ff_hot, 37.5% at sf_hot and 1.6% at fs_hot, and the same figures within 0.1 point elsewhere.
-
 Read current and footer width
 -----------------------------
 
@@ -567,6 +411,162 @@ whole-macro decks reach the columns through the macro's netlist. The stimulus wr
 the nodes of the drawn columns v(xk.xcore.xarray.xc14.xb15_q), and the columns that stay
 schematic keep v(xk.xcore.xarray.xc15.xb15.q).
 
+Design attempts at the fs_hot cut
+---------------------------------
+
+Three changes were tried on the drawn junction areas, each aimed at the fs_hot cut. Each line below
+is ``signoff sim signoff/karso.toml hold_leakage --corner C --samples 0`` at every corner, on the
+schematic, with the footer off. The cut is that of the array against the footer-bypassed array, and
+the leakage is that of the whole array of 256 cells with the footer off, n-well included, in pA.
+Where two designs meet the rows, the one with the lower absolute leakage is kept, because a cut
+must never come from a leakier ungated half.
+
+The starting point was the drawn cell with 0.35 um pull-ups and 0.84 um pull-downs, footer
+86.4/0.25 um. On the drawn areas VGND rose to 1.29 V at fs_hot and all 128 gated cells lost their
+data, so a diode-connected nfet_01v8 clamp (0.42/8 um in each of the 16 footer shares, the weakest
+that the sizing script could draw) was added. Any drawable clamp pins VGND in subthreshold, far
+below the hold SNM limit, so it costs cut at every corner.
+
+Attempt 1 swept the pull-up length on the drawn areas, with and without the clamp. Attempt 2
+narrowed the pull-down, and with it the storage-node diffusion, on the 0.5 um pull-up, with the
+read SNM as the bound. Attempt 3 swept the footer length again in finer steps (0.15, 0.2, 0.25,
+0.3 and 0.35 um and the longer ones) for the hot corners, and sized the footer width for the read
+current of the narrower cell. The footer stays at 0.25 um, the least leaky length for a 50 mV
+access lift, and narrows to 73.2 um (4.57 um a share), which raises VGND at the hot corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Cut tt
+     - Cut ss_cold
+     - Cut ff_hot
+     - Cut sf_hot
+     - Cut fs_hot
+     - Array tt
+     - Array ss_cold
+     - Array ff_hot
+     - Array sf_hot
+     - Array fs_hot
+   * - start: pull-up 0.35, pull-down 0.84, footer 86.4, clamp
+     - 38.2%
+     - 45.9%
+     - 33.0%
+     - 33.2%
+     - 6.2%
+     - 272
+     - 69.4
+     - 48,800
+     - 39,300
+     - 22,000
+   * - 1: pull-up 0.25, clamp
+     - 38.9%
+     - 46.5%
+     - 20.4%
+     - 32.7%
+     - 7.9%
+     - 499
+     - 132
+     - 127,600
+     - 41,900
+     - 184,900
+   * - 1: pull-up 0.5, clamp
+     - 35.0%
+     - 42.9%
+     - 34.0%
+     - 33.3%
+     - 2.5%
+     - 107
+     - 22.0
+     - 44,700
+     - 39,000
+     - 10,600
+   * - 1: pull-up 0.5, no clamp
+     - 47.1%
+     - 47.9%
+     - 39.0%
+     - 36.4%
+     - 2.6%
+     - 87.2
+     - 20.1
+     - 41,400
+     - 37,200
+     - 10,600
+   * - 1: pull-up 0.7, no clamp
+     - 48.0%
+     - 48.7%
+     - 39.0%
+     - 36.4%
+     - 2.4%
+     - 123
+     - 32.6
+     - 41,400
+     - 37,200
+     - 10,000
+   * - 2: pull-up 0.5, pull-down 0.64
+     - 46.9%
+     - 47.9%
+     - 36.8%
+     - 36.7%
+     - 1.8%
+     - 78.1
+     - 20.1
+     - 33,600
+     - 35,900
+     - 9,840
+   * - 2: pull-up 0.5, pull-down 0.55
+     - 46.6%
+     - 47.9%
+     - 35.3%
+     - 36.7%
+     - 1.5%
+     - 73.0
+     - 20.1
+     - 29,200
+     - 34,400
+     - 9,250
+   * - 2: pull-up 0.5, pull-down 0.5
+     - 47.0%
+     - 47.9%
+     - 36.2%
+     - 38.5%
+     - 1.8%
+     - 70.0
+     - 20.1
+     - 26,300
+     - 33,200
+     - 8,950
+   * - 3: as 2 with pull-down 0.55, footer 73.2 (kept)
+     - 47.1%
+     - 47.9%
+     - 37.0%
+     - 38.3%
+     - 2.0%
+     - 72.3
+     - 20.1
+     - 28,500
+     - 33,600
+     - 9,240
+
+The 0.25 um pull-up without a clamp lost every gated cell at ff_hot and fs_hot. With the clamp its
+fs_hot cut is the highest seen, 7.9%, but the ff_hot cut falls to 20.4% and the array leaks eight
+times more at fs_hot than with the 0.35 um pull-up. The 0.35 um pull-up with the clamp meets the other corners with a 6.2% cut at
+fs_hot, at 2.4 times the leakage of the kept design there and 3.8 times at tt. From 0.5 um up the
+off pull-up leaks less than the junctions at fs_hot, VGND stays near 40 mV there and the clamp is
+no longer needed, and without it VGND rises at every other corner. The 0.7 um pull-up leaks 6% less
+at fs_hot but 41% more at tt and 62% more at ss_cold than 0.5 um, so 0.5 um was kept. Each narrower
+pull-down lowers the leakage at every hot corner and lowers the fs_hot cut too, because it takes
+away pull-down channel current that a raised VGND could cut and leaves the bitline junctions. The
+0.5 um pull-down was run with the drawn footer of 73.2 um. It leaks 8% less than the kept
+design at ff_hot and 0 to 3% less at the other corners, but its read SNM at sf_hot is 61.2 mV
+against the limit of 60 mV (with the footer sized for its own read current, 69.7 um), which is
+well inside the error of a 3 sigma figure taken from 30 samples (about 11 mV), so 0.55 um, at
+82.5 mV, was kept. Apart from it, the kept design has the lowest array leakage of all at every
+corner, and its fs_hot cut is 2.0%.
+Every row but the last was run with the footer share's estimated junction areas, the last with
+those of the drawn footer, which are smaller. With the estimated areas the kept design gave 36.0% at
+ff_hot, 37.5% at sf_hot and 1.6% at fs_hot, and the same figures within 0.1 point elsewhere.
+
 Hold window of the kept design
 ------------------------------
 
@@ -576,75 +576,6 @@ areas) with the 73.2/0.25 um footer and no clamp was run on the schematic with t
 Hold VGND is that of hold_leakage at the nominal devices. The hold SNM is the mean minus 3 sigma,
 with the range of VGND over its samples. The settled hold reads 17 words after 10 s with the
 footer off, and VGND is taken at wake.
-
-Kit cells without junction areas
---------------------------------
-
-The controller, the pin buffers and the Q loads are sky130_fd_sc_hd cells, and the PDK's SPICE of
-those cells gives no ad, as, pd or ps. signoff supplies every cell that a deck calls by a kit name
-from that SPICE and drops the deck's own copy of it. A two-inverter deck showed this: a copy of
-sky130_fd_sc_hd__inv_2 with junction areas, included by the deck, was replaced by the kit's, and
-the same copy under another name was simulated as written. So the 636 transistors of the
-controller and those of the bench cells ran with no junction capacitance or leakage.
-
-``scripts/kit_cells.py`` now writes renamed copies of the cells in use into ``build/kit/``
-(``karso_hd_`` for the controller, ``bench_hd_`` for the benches), and ``scripts/ctrl_spice.py``
-names the controller's copies. Each source and drain is given a contacted end of 0.29 um (poly to
-licon 0.055 um, licon 0.17 um, diffusion around licon 0.06 um) times its width, and half of that
-where two or more transistors of one type share the net, as neighbours share a diffusion in the
-drawn cells. Runs of ``signoff sim signoff/karso.toml read_path`` and ``write_path`` on the
-schematic, before and after the change alone:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss_cold before
-     - ss_cold after
-     - ff_hot before
-     - ff_hot after
-   * - wlen_margin_ns
-     - 1.068
-     - 1.052
-     - 0.650
-     - 0.656
-   * - wden_margin_ns
-     - 0.933
-     - 0.910
-     - 0.566
-     - 0.557
-   * - access_ns
-     - 3.648
-     - 3.737
-     - 3.041
-     - 3.068
-
-The registers that launch WLEN and WDEN are kit cells as well, so both sides of each margin slowed
-and the margins moved by less than 25 ps. Access at ss_cold grew by 89 ps, in the controller.
-
-Sense amplifier memory and offset
----------------------------------
-
-The first run of sense_offset at tt, with no mismatch, found the amplifier turning at a split of
-+22.1 mV after a read of 0 and -22.4 mV after a read of 1. The NAND output latch hung directly
-on OUTL and OUTR, and its state set their loads: on the side whose latch output was low the
-n-channel gate was inverted, on the other side it was off. The latch therefore favoured the last
-value read by 22 mV. The amplifier now drives a NOR output latch through two inverters, whose
-loads on OUTL and OUTR are equal whatever the latch holds, and the two thresholds agree within the
-0.1 mV step of the search.
-
-With the latch buffered, 30 mismatch samples at tt still gave an offset sigma of 19.7 mV, and the
-mean minus and plus 3 sigma spanned -68 to +50 mV, against a sigma of 10 mV in the architecture.
-Runs of 10 samples at tt showed where it came from: 11.3 mV with the cross-coupled latch at 2/0.3
-instead of 1/0.15, 8.2 mV with the input pair at 8/0.3 instead of 4/0.25 as well, and 5.7 mV
-with the latch at 4/0.3, which the amplifier now has.
-
-At ss_cold a search decided by Q at 1.5 ns read a false 5 mV difference between the two
-thresholds, because near the threshold the latch takes longer than that to reach Q. The bench
-decides by the sign of OUTR against OUTL at the end of the run instead.
-
-``signoff sim signoff/karso.toml sense_offset --corner tt,ss_cold,ff_hot,sf_hot,fs_hot`` (30
-samples at each corner, schematic) then gave these offsets, both thresholds alike:
 
 .. list-table::
    :header-rows: 1
@@ -744,6 +675,79 @@ current, which the fit subtracts, so the slope of what is left is noise. The kep
 without it. The access device already falls back to the pull-down's fit when its channel is below
 the solver's floor; the pull-down has no such fallback yet.
 
+Kit cells without junction areas
+--------------------------------
+
+The controller, the pin buffers and the Q loads are sky130_fd_sc_hd cells, and the PDK's SPICE of
+those cells gives no ad, as, pd or ps. signoff supplies every cell that a deck calls by a kit name
+from that SPICE and drops the deck's own copy of it. A two-inverter deck showed this: a copy of
+sky130_fd_sc_hd__inv_2 with junction areas, included by the deck, was replaced by the kit's, and
+the same copy under another name was simulated as written. So the 636 transistors of the
+controller and those of the bench cells ran with no junction capacitance or leakage.
+
+``scripts/kit_cells.py`` now writes renamed copies of the cells in use into ``build/kit/``
+(``karso_hd_`` for the controller, ``bench_hd_`` for the benches), and ``scripts/ctrl_spice.py``
+names the controller's copies. Each source and drain is given a contacted end of 0.29 um (poly to
+licon 0.055 um, licon 0.17 um, diffusion around licon 0.06 um) times its width, and half of that
+where two or more transistors of one type share the net, as neighbours share a diffusion in the
+drawn cells. Runs of ``signoff sim signoff/karso.toml read_path`` and ``write_path`` on the
+schematic, before and after the change alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - wlen_margin_ns
+     - 1.068
+     - 1.052
+     - 0.650
+     - 0.656
+   * - wden_margin_ns
+     - 0.933
+     - 0.910
+     - 0.566
+     - 0.557
+   * - access_ns
+     - 3.648
+     - 3.737
+     - 3.041
+     - 3.068
+
+The registers that launch WLEN and WDEN are kit cells as well, so both sides of each margin slowed
+and the margins moved by less than 25 ps. Access at ss_cold grew by 89 ps, in the controller.
+
+Sense amplifier memory and offset
+---------------------------------
+
+The first run of sense_offset at tt, with no mismatch, found the amplifier turning at a split of
++22.1 mV after a read of 0 and -22.4 mV after a read of 1. The NAND output latch hung directly
+on OUTL and OUTR, and its state set their loads: on the side whose latch output was low the
+n-channel gate was inverted, on the other side it was off. The latch therefore favoured the last
+value read by 22 mV. The amplifier now drives a NOR output latch through two inverters, whose
+loads on OUTL and OUTR are equal whatever the latch holds, and the two thresholds agree within the
+0.1 mV step of the search.
+
+With the latch buffered, 30 mismatch samples at tt still gave an offset sigma of 19.7 mV, and the
+mean minus and plus 3 sigma spanned -68 to +50 mV, against a sigma of 10 mV in the architecture.
+Runs of 10 samples at tt showed where it came from: 11.3 mV with the cross-coupled latch at 2/0.3
+instead of 1/0.15, 8.2 mV with the input pair at 8/0.3 instead of 4/0.25 as well, and 5.7 mV
+with the latch at 4/0.3, which the amplifier now has.
+
+At ss_cold a search decided by Q at 1.5 ns read a false 5 mV difference between the two
+thresholds, because near the threshold the latch takes longer than that to reach Q. The bench
+decides by the sign of OUTR against OUTL at the end of the run instead.
+
+``signoff sim signoff/karso.toml sense_offset --corner tt,ss_cold,ff_hot,sf_hot,fs_hot`` (30
+samples at each corner, schematic) then gave these offsets, both thresholds alike:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
      - Sigma mV
      - Mean minus 3 sigma mV
      - Mean plus 3 sigma mV
@@ -803,10 +807,10 @@ wordlines reached 1.705 V on a supply of 1.62 V. The deck now takes the relative
 charge tolerances of the other pattern decks, and the stimulus carries time-step marks from the
 wake to the end of the run. With 25 ps marks from edge 0 to the start of precharge in every read
 slot, as read_path has over its measured edges, the run at tt took 15,326 time points and 10.7
-CPU-minutes (about 16 at ss_cold and 9 at fs_hot), which six such runs in CI cannot afford. The marks now fall every 0.5 ns, half the
-largest step of rw_pattern, and the run at tt took 5,703 time points, 4,874 of them after the
-wake. It read its 17 words with the highest unselected wordline at 9.1 mV, against 9.3 mV with the
-25 ps marks.
+CPU-minutes (about 16 at ss_cold and 9 at fs_hot), which six such runs in CI cannot afford. The
+marks now fall every 0.5 ns, half the largest step of rw_pattern, and the run at tt took 5,703 time
+points, 4,874 of them after the wake. It read its 17 words with the highest unselected wordline at
+9.1 mV, against 9.3 mV with the 25 ps marks.
 
 With those tolerances, abstol included, the first runs at ss_cold and at fs, -40 C started from
 a false operating point. Dynamic gmin stepping failed, true gmin stepping reported success, and
@@ -844,80 +848,6 @@ of the same decks, at a second or two each, showed the cause:
 
 Taking the areas out of the nfets of any one kit cell type alone did not help. The deck keeps the
 default abstol and gmin at 1e-18 S, with which the operating point converged at ss_cold, fs_hot
-and sf, -40 C. A run with
-gmin at 1e-16 S converged everywhere, but held VGND at ss_cold to 618 mV at wake against 671 mV
-at the hold operating point of hold_leakage, on the side that flatters retention, so it was not
-kept. fs at -40 C is no corner of the configuration, and its run is taken from a scratch deck with
-gmin at 1e-17 S (see the crossings below).
-
-Time of the CI run
-------------------
-
-CI may run on a machine of 2 cores, where its limit is 120 minutes, so the whole of ``make test``
-must stay within 150 CPU-minutes. ``make test`` prints its CPU time (user and system time of
-every process it waited for, build included) and its wall time as its last line.
-
-The whole-macro runs set most of that time. In the rw_pattern run at tt, a slot of 20 ns takes
-about 129 time points, and 88 of them fall within 0.5 ns of the eight clock edges, about 11 an
-edge. Each edge of a PWL source is two breakpoints, and after each one ngspice cuts the step to a
-tenth of the last and then at most doubles it a step. Two stimuli without breakpoints were tried
-on the first 245 ns of rw_pattern at tt: the same points as a behavioural source, and a clock of
-tanh-shaped sine edges with the same 0.1 ns 10 to 90% time and the same 50% crossings. ngspice
-then took 257 and 483 time points, stepped over the clock edges and read no word right, so the
-breakpoints of the pin sources stay. A netlist read without the hspice mode of sign-off took 27%
-less time a Newton iteration but 200 s to read the kit's models, so that mode stays too.
-
-The tolerances were then studied on the same 245 ns at tt (one ngspice thread each, several runs
-at once on 8 cores). These runs, and the full runs below, were made on the first landed cell
-(0.35 um pull-ups) with the columns still schematic:
-
-.. list-table::
-   :header-rows: 1
-
-   * - reltol
-     - abstol
-     - Time points
-     - Iterations
-     - Transient s
-     - Words right
-   * - 2e-3
-     - 1e-11
-     - 1,654
-     - 9,836
-     - 67.3
-     - all
-   * - 5e-3
-     - 1e-11
-     - 1,379
-     - not printed
-     - not printed (analysis 65.5 s against 80.6 s for 2e-3 beside it)
-     - all
-   * - 5e-3
-     - 1e-9
-     - 1,379
-     - 8,163
-     - 56.8
-     - all
-   * - 1e-2
-     - 1e-11
-     - 1,328
-     - 9,358
-     - 57.0
-     - none
-
-A relative tolerance of 1e-2 flips the written cells as the loose charge tolerance did before, so
-5e-3 is a factor of 2 from failure, and rw_pattern and hold_pattern take it only with full runs
-at the corners to show it. rw_pattern at reltol 5e-3 read 32 of 32 words at tt, ss_cold and
-ff_hot. The highest unselected wordline at tt read 3.4 mV against 5.0 mV, because the peak falls
-between coarser time points. hold_pattern at reltol 5e-3 read 32 of 32 words at ff_hot for the checkerboard and its inverse, in 6.2 CPU-minutes a run with about ten simulations at once on the 8 cores, so the bound of 5 CPU-minutes a run is still missed.
-
-read_path and write_path simulate the critical path: the controller, the periphery, the far bit
-pair whole, and the other seven pairs with only rows 0, 1 and 15, which these benches access,
-with their precharge, mux leg, footer share, bitline wires and sense amplifiers. The wordlines of
-the accessed rows, SAE, PRE_B, SEL and VGND keep their transistor loads, and the gated read still
-draws the read current of all 16 columns through the footer. Against the whole macro at tt, both
-with bitline development from the wordline's 50% point:
-
 and sf, -40 C. A run with gmin at 1e-16 S converged at both cold corners, but held VGND at ss_cold
 to 618 mV at wake against 671 mV at the hold operating point of hold_leakage, on the side that
 flatters retention, so it was not kept. fs at -40 C is no corner of the configuration, and its run is taken from a scratch deck with
@@ -947,68 +877,6 @@ take no passive crossing.
    :header-rows: 1
 
    * - Figure
-     - Whole macro
-     - Critical path
-   * - access_ns
-     - 3.2071
-     - 3.2071
-   * - split_mv
-     - 1806.1
-     - 1806.0
-   * - gated_ratio
-     - 1.00018
-     - 1.00022
-   * - bitline_ratio
-     - 1.0089
-     - 1.0120
-   * - wlen_margin_ns
-     - 0.7615
-     - 0.7615
-   * - write_ns
-     - 0.06829
-     - 0.06838
-   * - wden_margin_ns
-     - 0.65507
-     - 0.65437
-   * - precharge_margin_ns
-     - 0.51607
-     - 0.51592
-
-The bitline ratio moves by 0.003 toward its limit, since the sliced pairs' bitlines are lighter.
-The read at tt took 70.9 CPU-s against 100 s for the whole macro, and the write 58 s against
-about 95 s.
-
-read_snm swept the butterfly with dc sweeps, which take about 14 Newton iterations a point in
-the hspice mode. Like hold_snm it now ramps the forcing source over 1 us in a transient. At tt
-its 30 samples gave a mean minus 3 sigma of 318.16 mV against 317.99 mV with the dc sweeps, in 29
-CPU-s against 199 CPU-s.
-
-Rows of the redesigned sense amplifier
---------------------------------------
-
-After the sense amplifier's redesign the column script stopped at the row latch_out_n. The rows
-of the output latch had been written for the NAND latch, with OUTL and OUTR on its gates, and each
-row checks that its gate nets are those of its gate tracks. The NOR latch takes OL and OR on its
-gates, and the inverters that drive them had no row. The inverters now have an n row and a p row
-of their own below the tail, each mirrored about the column's axis. The NOR latch is drawn in one
-p island and one n island with its LATB half on the left, next to the spines of LATB and OL.
-
-The single-finger latch devices of the first drawing carried their current in opposite directions
-in the two halves. Each matched device now has two fingers (4 um for the input pair, 2 um for the
-latch), with the shorted dummies still at the ends of the rows. The n row of the latch, two
-islands with their taps, is 5.75 um wide and sets the column's width at 6.02 um, against 5.55 um
-before. The column grew from 59.25 to 68.55 um in height.
-
-Junction areas of the redesigned amplifier
-------------------------------------------
-
-The redesigned netlist came with estimated junction areas, so the test that compares the netlists
-with the drawing failed on sense_amp. The estimates took each input device as one diffusion of
-1.2 um2 on either side and left the stack nodes of the NOR latch (LA and LB) without contacts. The
-drawing shares the middle TAIL diffusion between two fingers (ad 1.16 um2, as 1.74 um2 for XIL)
-and contacts LA and LB (0.258 um2 on either side of XLA3). The areas are now written from the
-drawing by ``layout/column.py --update``, which leaves w and l as they are.
-
      - Limit
      - ss, -40 C
      - ff, 1.62 V, 125 C
@@ -1171,6 +1039,140 @@ areas, the global wires and the larger sense amplifier gave 229.8 uW, of which t
 took 83.1 uW, against 188 and 70 uW in the CI run before. The row of 250 uW is met, but the
 figure is above the 225 uW at which the controller's fast state is to be cut further. The split
 of the 29 uW outside the controller between the sense amplifiers and the wires has not been run.
+
+Rows of the redesigned sense amplifier
+--------------------------------------
+
+After the sense amplifier's redesign the column script stopped at the row latch_out_n. The rows
+of the output latch had been written for the NAND latch, with OUTL and OUTR on its gates, and each
+row checks that its gate nets are those of its gate tracks. The NOR latch takes OL and OR on its
+gates, and the inverters that drive them had no row. The inverters now have an n row and a p row
+of their own below the tail, each mirrored about the column's axis. The NOR latch is drawn in one
+p island and one n island with its LATB half on the left, next to the spines of LATB and OL.
+
+The single-finger latch devices of the first drawing carried their current in opposite directions
+in the two halves. Each matched device now has two fingers (4 um for the input pair, 2 um for the
+latch), with the shorted dummies still at the ends of the rows. The n row of the latch, two
+islands with their taps, is 5.75 um wide and sets the column's width at 6.02 um, against 5.55 um
+before. The column grew from 59.25 to 68.55 um in height.
+
+Junction areas of the redesigned amplifier
+------------------------------------------
+
+The redesigned netlist came with estimated junction areas, so the test that compares the netlists
+with the drawing failed on sense_amp. The estimates took each input device as one diffusion of
+1.2 um2 on either side and left the stack nodes of the NOR latch (LA and LB) without contacts. The
+drawing shares the middle TAIL diffusion between two fingers (ad 1.16 um2, as 1.74 um2 for XIL)
+and contacts LA and LB (0.258 um2 on either side of XLA3). The areas are now written from the
+drawing by ``layout/column.py --update``, which leaves w and l as they are.
+
+Time of the CI run
+------------------
+
+CI may run on a machine of 2 cores, where its limit is 120 minutes, so the whole of ``make test``
+must stay within 150 CPU-minutes. ``make test`` prints its CPU time (user and system time of
+every process it waited for, build included) and its wall time as its last line.
+
+The whole-macro runs set most of that time. In the rw_pattern run at tt, a slot of 20 ns takes
+about 129 time points, and 88 of them fall within 0.5 ns of the eight clock edges, about 11 an
+edge. Each edge of a PWL source is two breakpoints, and after each one ngspice cuts the step to a
+tenth of the last and then at most doubles it a step. Two stimuli without breakpoints were tried
+on the first 245 ns of rw_pattern at tt: the same points as a behavioural source, and a clock of
+tanh-shaped sine edges with the same 0.1 ns 10 to 90% time and the same 50% crossings. ngspice
+then took 257 and 483 time points, stepped over the clock edges and read no word right, so the
+breakpoints of the pin sources stay. A netlist read without the hspice mode of sign-off took 27%
+less time a Newton iteration but 200 s to read the kit's models, so that mode stays too.
+
+The tolerances were then studied on the same 245 ns at tt (one ngspice thread each, several runs
+at once on 8 cores). These runs, and the full runs below, were made on the first landed cell
+(0.35 um pull-ups) with the columns still schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - abstol
+     - Time points
+     - Iterations
+     - Transient s
+     - Words right
+   * - 2e-3
+     - 1e-11
+     - 1,654
+     - 9,836
+     - 67.3
+     - all
+   * - 5e-3
+     - 1e-11
+     - 1,379
+     - not printed
+     - not printed (analysis 65.5 s against 80.6 s for 2e-3 beside it)
+     - all
+   * - 5e-3
+     - 1e-9
+     - 1,379
+     - 8,163
+     - 56.8
+     - all
+   * - 1e-2
+     - 1e-11
+     - 1,328
+     - 9,358
+     - 57.0
+     - none
+
+A relative tolerance of 1e-2 flips the written cells as the loose charge tolerance did before, so
+5e-3 is a factor of 2 from failure, and rw_pattern and hold_pattern take it only with full runs
+at the corners to show it. rw_pattern at reltol 5e-3 read 32 of 32 words at tt, ss_cold and
+ff_hot. The highest unselected wordline at tt read 3.4 mV against 5.0 mV, because the peak falls
+between coarser time points. hold_pattern at reltol 5e-3 read 32 of 32 words at ff_hot for the checkerboard and its inverse, in 6.2 CPU-minutes a run with about ten simulations at once on the 8 cores, so the bound of 5 CPU-minutes a run is still missed.
+
+read_path and write_path simulate the critical path: the controller, the periphery, the far bit
+pair whole, and the other seven pairs with only rows 0, 1 and 15, which these benches access,
+with their precharge, mux leg, footer share, bitline wires and sense amplifiers. The wordlines of
+the accessed rows, SAE, PRE_B, SEL and VGND keep their transistor loads, and the gated read still
+draws the read current of all 16 columns through the footer. Against the whole macro at tt, both
+with bitline development from the wordline's 50% point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Whole macro
+     - Critical path
+   * - access_ns
+     - 3.2071
+     - 3.2071
+   * - split_mv
+     - 1806.1
+     - 1806.0
+   * - gated_ratio
+     - 1.00018
+     - 1.00022
+   * - bitline_ratio
+     - 1.0089
+     - 1.0120
+   * - wlen_margin_ns
+     - 0.7615
+     - 0.7615
+   * - write_ns
+     - 0.06829
+     - 0.06838
+   * - wden_margin_ns
+     - 0.65507
+     - 0.65437
+   * - precharge_margin_ns
+     - 0.51607
+     - 0.51592
+
+The bitline ratio moves by 0.003 toward its limit, since the sliced pairs' bitlines are lighter.
+The read at tt took 70.9 CPU-s against 100 s for the whole macro, and the write 58 s against
+about 95 s.
+
+read_snm swept the butterfly with dc sweeps, which take about 14 Newton iterations a point in
+the hspice mode. Like hold_snm it now ramps the forcing source over 1 us in a transient. At tt
+its 30 samples gave a mean minus 3 sigma of 318.16 mV against 317.99 mV with the dc sweeps, in 29
+CPU-s against 199 CPU-s.
 
 Average power with the drawn column
 -----------------------------------

@@ -104,44 +104,28 @@ split between them.
 ![column](doc/column.png)
 
 The picture is made by `make picture` from the drawn column. The figures below come from
-`signoff run signoff/column.toml` on the extracted column (capacitance only).
+`signoff run signoff/column.toml` on the extracted column (capacitance only), with the sense
+amplifier, precharge and mux legs at their present sizes.
 
 | Figure | Value |
 |---|---|
-| width x height | 6.02 x 68.55 um (column.area_um2 = 412.67 um2) |
+| width x height | 6.02 x 62.87 um (column.area_um2 = 378.48 um2) |
 | DRC, KLayout deck and Magic's full rules | no error |
 | LVS, Magic and Netgen | match |
+| planted faults (narrowed footer share, p-diffusion contact spacing) | both caught |
 
 | Corner | ungated row 0, ps | gated row 15, ps | bitline_ratio (at most 1.10) | VGND lift, mV (at most 50) |
 |---|---|---|---|---|
-| tt | 27.6 | 28.2 | 1.022 | 28.9 |
-| ss_cold | 46.9 | 47.7 | 1.016 | 18.7 |
-| ff_hot | 19.2 | 19.6 | 1.021 | 42.2 |
-| sf_hot | 32.0 | 32.8 | 1.025 | 33.2 |
-| fs_hot | 51.8 | 53.6 | 1.035 | 24.8 |
+| tt | 24.1 | 24.5 | 1.017 | 28.0 |
+| ss_cold | 41.2 | 41.6 | 1.008 | 18.0 |
+| ff_hot | 16.6 | 16.8 | 1.017 | 40.7 |
+| sf_hot | 27.5 | 28.0 | 1.019 | 32.0 |
+| fs_hot | 43.8 | 44.7 | 1.022 | 24.1 |
 
 The times run from the wordline's 50% point to a 100 mV split on the bitlines, in the column
-testbench `benches/column_bitline.sp`. The two path benches were run once each at ss_cold
-(`signoff sim signoff/karso.toml BENCH --corner ss_cold`) with the far column (14) drawn and
-extracted, on the drawing of the earlier sense amplifier with its NAND output latch.
-The schematic figures are those of the CI run in Results, taken before the path benches were
-sliced and before bitline development was taken from the wordline's 50% point.
-
-| Figure at ss_cold | Schematic (CI) | Extracted column |
-|---|---|---|
-| read access, clock edge to Q (read_path) | 3.65 ns | 4.00 ns |
-| gated over ungated access, cell-limited | | 1.001 |
-| gated over ungated bitline development | 1.010 | 1.010 |
-| bitline split at SAE | | 1610 mV |
-| write of a gated cell (write_path) | 0.102 ns | 0.115 ns |
-| WDEN margin, precharge margin | | 0.93 ns, 0.70 ns |
-
-The stretch row of 4.0 ns of access is missed by 2 ps on the extracted column. rw_pattern at tt
-read all 32 words with the eight drawn columns extracted, in 381 s of analysis against 315 s for
-the schematic, run at the same time on the same machine. hold_pattern at tt (checkerboard) kept
-all 32 words at the tolerances it had before rw_pattern and hold_pattern moved to reltol 5e-3,
-and its inverse was not run. The other corners and benches have not been run on the extracted
-column yet.
+testbench `benches/column_bitline.sp`. The macro's configuration simulates the eight drawn
+columns of the array (and column 14 of the path benches) from this extraction, and the other
+blocks from their netlists.
 
 A deck that instantiates the column itself probes its nodes as in the schematic
 (v(xcol.xb15.q), v(xcol.bl)), and the sign-off command renames them. The whole-macro decks reach
