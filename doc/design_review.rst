@@ -211,6 +211,7 @@ of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part i
      - note
      - No run covered the sense amplifier's mismatch. Its output latch loaded OUTL and OUTR by
        its state, which gave it 22 mV of memory and an offset sigma of 19.7 mV.
-     - Inverters ahead of a NOR output latch, an input pair of 8/0.3 and a latch of 4/0.3. The
-       offset sigma is 4.6 to 5.3 mV over the corners.
+     - Inverters ahead of a NOR output latch, an input pair of 4/0.3 and a latch of 2/0.3, half
+       the first widths, which cost 16 uW of average power with the drawn column. The offset sigma
+       is 8.55 mV at tt.
      - sense_offset bench, sense_offset_after_0 and sense_offset_after_1 rows
