@@ -1217,3 +1217,11 @@ them. With them, ``signoff sim signoff/karso.toml power --corner tt`` gave 235.1
 column at 6.02 x 62.87 um, and the sense amplifier's offset at tt had a sigma of 8.55 mV and a mean
 minus 3 sigma of -30.2 mV against the bound of 50 mV. read_path at ss_cold gave 4.058 ns of access
 and write_path at ss_cold 0.110 ns of write, both with the drawn column.
+
+In the CI run of a clean clone of the commit that recorded this study, ``make test`` took 247.2
+CPU-minutes and 43.7 minutes of wall time on 8 cores, with four runs of the crossings below
+started beside it for its last 18 minutes. The CI run before the study took 223.1 CPU-minutes and
+38.4 minutes alone. Of that run, hold_pattern took 72 CPU-minutes in 10 runs, the settled hold 56
+in 6 (5.2 at tt, 18.0 at ss_cold and at sf, -40 C), rw_pattern 35 in 5, hold_snm 29, sense_offset
+14, and the other benches 17 together. The settled hold at the cold corners takes about as many
+time points as at tt, so its Newton iterations at a gmin of 1e-18 S set its cost there.

@@ -74,7 +74,7 @@ benches hold schematic cells alone.
 
 At tt the gated half leaks 0.031 pA a cell in hold against 0.534 pA with its footer bypassed, and
 VGND settles at 367 mV. The hold leakage cut is not met at fs_hot, where only 43% of a gated
-cell's current flows through VGND; the rest is junction current at VDD, which no footer reaches.
+cell's current flows through VGND. The rest is junction current at VDD, which no footer reaches.
 The full table over corners is written by `signoff run` to `build/signoff/karso/spec/table.md`.
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their figures.
 
