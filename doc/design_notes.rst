@@ -995,6 +995,74 @@ transistors moved no figure by more than 15 ps (the WLEN margin at ss) or 0.1 mV
 the wires are a few percent of each load. The fs, -40 C crossing is the only one where a block did not give its figure, and the next
 section explains it.
 
+The same benches were run again, by the commands of ``make crossings`` with four at once, on the
+final design: the 0.42/0.5 cell, the 73.2 um footer, the halved sense amplifier, precharge and mux
+legs, and the drawn column extracted in read_path and write_path. Every row was met at every
+crossing except the hold leakage cut at fs_hot, which is the corner's own run. The worst figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff, 1.62 V, 125 C
+     - sf, -40 C
+     - sf_hot
+     - fs, -40 C
+     - fs_hot
+   * - hold leakage cut, %
+     - 47.87
+     - 33.8
+     - 47.31
+     - 38.26
+     - 47.24
+     - 1.98
+   * - hold SNM, mV
+     - 277.6
+     - 468.3
+     - 360.3
+     - 391.9
+     - 239.1
+     - 601.7
+   * - read SNM, mV
+     - 229.0
+     - 113.1
+     - 140.4
+     - 82.9
+     - 259.1
+     - 224.7
+   * - sense offset, mean minus 3 sigma, mV
+     - -26.9
+     - -32.5
+     - -25.8
+     - -29.8
+     - -28.1
+     - -33.5
+   * - read access, ns
+     - 4.058
+     - 3.484
+     - 3.811
+     - 3.651
+     - 3.680
+     - 3.714
+   * - bitline_ratio
+     - 1.010
+     - 1.019
+     - 1.009
+     - 1.017
+     - 1.011
+     - 1.016
+   * - gated write, ns
+     - 0.110
+     - 0.075
+     - 0.073
+     - 0.078
+     - 0.101
+     - 0.121
+
+The hold operating point converged at fs, -40 C in hold_leakage and in all 30 samples of
+hold_snm. The passive crossings were not run again on the final design.
+
 Retention at fs, -40 C
 ----------------------
 
