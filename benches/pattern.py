@@ -15,6 +15,7 @@ RESET_RELEASE_NS = 6.0
 WORDS = 32
 BITS = 8
 MARK_NS = 0.025
+ARRAY_ACTIVE_NS = PERIOD_NS + 2.7
 
 
 @dataclass
@@ -120,9 +121,10 @@ def hold_pattern_settled(hold_ns=1e10):
     slots = [Slot("sleep"), Slot("sleep", clock_stop_ns=hold_ns)]
     slots += [Slot("read", address, checkerboard(address)) for address in [*range(WORDS // 2, WORDS), 0]]
 
-    # the largest step suits the hold, so from the wake to the end marks every 1 ns hold the step
-    # within the largest of rw_pattern; 25 ps marks there took over 9 CPU-minutes a run
-    fine = ((2, -2.7, SLOT_NS * (len(slots) - 2) + PERIOD_NS),)
+    # the largest step suits the hold, so marks every 1 ns hold the step within the largest of
+    # rw_pattern, from the wake and then over the part of each read that moves the array, from
+    # rising edge 0 until precharge is on after rising edge 1. Edges 2 and 3 move only the controller.
+    fine = ((2, -2.7, ARRAY_ACTIVE_NS),) + tuple((index, -0.3, ARRAY_ACTIVE_NS) for index in range(3, len(slots)))
 
     # ngspice takes 1e-11 of the largest step as its smallest, so the step is kept far below the hold
     return Sequence("hold_pattern_settled", slots, inverted_data=True, max_step_ns=2e7, preset=True, fine=fine,
@@ -281,6 +283,43 @@ def check(sequence, times, columns, vdd, inverse=0):
     return good, peak
 
 
+def read_start_text(text):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    if "Transient op started" in text:
+        raise ValueError("the operating point failed and ngspice fell back to a transient one")
+    lines = [line.strip() for line in text.splitlines()]
+    try:
+        first = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise ValueError("no initial transient solution") from None
+    nodes = {}
+    for line in lines[first + 5:]:
+        fields = line.split()
+        if len(fields) != 2:
+            break
+        try:
+            nodes[fields[0].lower()] = float(fields[1])
+        except ValueError:
+            raise ValueError(f"garbled node line: {line}") from None
+    if not nodes:
+        raise ValueError("empty initial transient solution")
+    return nodes
+
+
+def check_start(sequence, nodes, vdd, inverse=0):
+    """Cells of a preset sequence that do not hold their power-up bit within a tenth of VDD."""
+    wrong = []
+    for column in range(16):
+        for row in range(16):
+            bit = (row + (column & 1) + inverse) & 1
+            for node, level in zip(cell_nodes(sequence, column, row), (bit, 1 - bit)):
+                if node not in nodes:
+                    raise ValueError(f"no cell node {node} in the initial solution")
+                if abs(nodes[node] - level * vdd) > 0.1 * vdd:
+                    wrong.append(f"{node} = {nodes[node]:.3f} V")
+    return wrong
+
+
 def wake_ns(sequence):
     """Falling edge that ends the clock stop, where AWAKE rises again."""
     for index, slot in enumerate(sequence.slots):
@@ -300,6 +339,7 @@ def main(argv=None):
     judge.add_argument("samples")
     judge.add_argument("--vdd", type=float, required=True)
     judge.add_argument("--inverse", type=int, choices=(0, 1), default=0)
+    judge.add_argument("--log", help="ngspice log, whose initial solution must hold the power-up state of the cells")
     args = parser.parse_args(argv)
 
     sequence = SEQUENCES[args.sequence]()
@@ -307,6 +347,13 @@ def main(argv=None):
         Path(args.output).write_text(stimulus(sequence))
         return 0
     try:
+        if args.log:
+            if not sequence.preset:
+                raise ValueError(f"{sequence.name} sets no power-up state to check")
+            wrong = check_start(sequence, read_start_text(Path(args.log).read_text(errors="replace")), args.vdd,
+                                args.inverse)
+            if wrong:
+                raise ValueError(f"{len(wrong)} cell nodes off their power-up state, first {wrong[0]}")
         times, columns = read_samples(args.samples)
         vgnd = columns.pop() if len(columns) == BITS + 17 else None
         good, peak = check(sequence, times, columns, args.vdd, args.inverse)

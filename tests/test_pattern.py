@@ -187,3 +187,64 @@ def test_whole_check_from_file(tmp_path):
                            str(tmp_path / "waves.txt"), "--vdd", "1.8"], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "words_ok = 32" in done.stdout
+
+
+def start_log(sequence, vdd, inverse=0, changes=None, note=""):
+    """An ngspice log with an initial transient solution that holds the power-up state of every cell."""
+    lines = [note, "Initial Transient Solution", "--------------------------", "",
+             "Node                                   Voltage", "----                                   -------",
+             f"vdd {vdd}"]
+    for column in range(16):
+        for row in range(16):
+            bit = (row + (column & 1) + inverse) & 1
+            for node, level in zip(pattern.cell_nodes(sequence, column, row), (bit, 1 - bit)):
+                lines.append(f"{node} {(changes or {}).get(node, level * vdd)}")
+    return "\n".join(lines + ["", "Source                                 Current", "vdd#branch -1e-9", ""])
+
+
+def test_start_state_of_both_patterns_is_accepted():
+    sequence = pattern.hold_pattern_settled()
+    for inverse in (0, 1):
+        nodes = pattern.read_start_text(start_log(sequence, 1.62, inverse))
+        assert pattern.check_start(sequence, nodes, 1.62, inverse) == []
+
+
+def test_start_state_of_the_other_pattern_is_refused():
+    sequence = pattern.hold_pattern_settled()
+    nodes = pattern.read_start_text(start_log(sequence, 1.62, 1))
+    assert len(pattern.check_start(sequence, nodes, 1.62, 0)) == 512
+
+
+def test_one_flipped_cell_is_found():
+    sequence = pattern.hold_pattern_settled()
+    q, _ = pattern.cell_nodes(sequence, 14, 15)
+    nodes = pattern.read_start_text(start_log(sequence, 1.62, changes={q: 0.8}))
+    assert pattern.check_start(sequence, nodes, 1.62) == [f"{q} = 0.800 V"]
+
+
+def test_missing_cell_node_fails():
+    sequence = pattern.hold_pattern_settled()
+    q, _ = pattern.cell_nodes(sequence, 3, 8)
+    text = "\n".join(line for line in start_log(sequence, 1.62).splitlines() if not line.startswith(q + " "))
+    with pytest.raises(ValueError, match="no cell node"):
+        pattern.check_start(sequence, pattern.read_start_text(text), 1.62)
+
+
+def test_transient_fallback_and_missing_solution_fail():
+    sequence = pattern.hold_pattern_settled()
+    with pytest.raises(ValueError, match="fell back"):
+        pattern.read_start_text(start_log(sequence, 1.62, note="Note: Transient op started"))
+    with pytest.raises(ValueError, match="no initial transient solution"):
+        pattern.read_start_text("Doing analysis at TEMP = -40.0\n")
+
+
+def test_settled_check_refuses_a_flipped_start(tmp_path):
+    sequence = pattern.hold_pattern_settled()
+    q, _ = pattern.cell_nodes(sequence, 0, 15)
+    (tmp_path / "run.log").write_text(start_log(sequence, 1.62, changes={q: 0.0}))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "pattern.py"), "check", "hold_pattern_settled",
+                           str(tmp_path / "waves.txt"), "--vdd", "1.62", "--log", str(tmp_path / "run.log")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "1 cell nodes off their power-up state" in done.stderr
+    assert "words_ok" not in done.stdout
