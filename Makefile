@@ -91,11 +91,14 @@ params: build
 run: build
 	$(SIGNOFF) sim signoff/karso.toml rw_pattern --corner tt
 
-# the tests, then the CPU and wall time of everything make test ran, build included
+# the tests, the CPU of each bench, then the CPU and wall time of everything make test ran, build included
 test:
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); status=0; mkdir -p build/signoff; rm -f build/bench_cpu.stop; \
+	$(PYTHON) scripts/bench_cpu.py watch build/signoff build/bench_cpu.json --stop build/bench_cpu.stop & watcher=$$!; \
 	$(MAKE) --no-print-directory checks || status=$$?; \
-	mkdir -p build; times > build/test_times.txt; \
+	touch build/bench_cpu.stop; wait $$watcher || status=1; \
+	$(PYTHON) scripts/bench_cpu.py report build/bench_cpu.json || status=1; \
+	times > build/test_times.txt; \
 	$(PYTHON) scripts/test_time.py build/test_times.txt $$start $$(date +%s); \
 	exit $$status
 
