@@ -1408,3 +1408,82 @@ matched_delay holds the transistors to it at every corner (Controller flow, Matc
 The routed address, select and data outputs are later than the synthesised ones by at most
 0.62 ns at the slow corner, less than the least WLEN and WDEN margins, so the transistor benches
 keep the synthesised controller.
+
+Start of the settled hold at fs, -40 C
+--------------------------------------
+
+The settled hold sets its cells by ``.ic`` in the stimulus, and ngspice holds them there while it
+solves the operating point. Its transient fallback does not, and a branch run with ``noopiter``
+that went through it read 8 of 17 words at fs, 1.62 V, -40 C. With the present deck (500 direct
+iterations, then ngspice's own fallbacks) ``signoff sim ... hold_pattern_settled --corner fs_hot
+--at temp=-40`` on the design of the last CI run failed the direct iterations and dynamic gmin
+stepping, finished by true gmin stepping, and read 17 of 17 words with VGND at 621.8 mV at wake
+and the highest unselected wordline at 6.5 mV. The run took 12.5 CPU-minutes, most of it in the
+operating point.
+
+Operating points alone of the same deck at fs, -40 C (one run each, three at once):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Result
+   * - itl1=500, as the deck
+     - true gmin stepping completed after dynamic stepping failed, 424 CPU-s
+   * - itl1=500 gminsteps=10
+     - spice3 gmin stepping failed, then source stepping, stopped after 9 CPU-minutes
+   * - itl1=1500
+     - not converged after 9 CPU-minutes, stopped
+   * - gmin 1e-15 S for a first operating point, then 1e-18 S
+     - the first converged at once, the second did not start from it and was stopped after 7
+       CPU-minutes
+
+The deck keeps its options. The check of the pattern bench now reads the initial transient
+solution from the run's log and fails the run when any of the 512 cell nodes lies more than a
+tenth of VDD from its set level, or when ngspice fell back to a transient operating point, so a
+false start can no longer pass as a retention failure or as a good read. The crossing is the row
+hold_pattern_settled_fs_cold beside the one at sf, -40 C.
+
+Time-step marks of the settled hold
+-----------------------------------
+
+After wake the settled hold marked the time step every 1 ns from the wake to the end of the run,
+with four breakpoints every 4 ns, and ngspice cuts its step after each breakpoint. Only the part
+of a read slot from rising edge 0 to precharge after rising edge 1 moves the array. Edges 2 and 3
+move only the controller. The marks now run from 0.3 ns before rising edge 0 to 2.7 ns after
+rising edge 1 in every read slot, and from the wake edge in the first one. Both stimuli were run by
+``signoff sim`` on the same design (the design of the last CI run), three runs at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and marks
+     - Words of 17
+     - Unselected wordline, mV
+     - VGND at wake, mV
+     - Time points after wake
+   * - tt, marks to the end
+     - 17
+     - 5.9
+     - 399.7
+     - 3,585
+   * - tt, marks over the reads
+     - 17
+     - 6.2
+     - 399.7
+     - 2,868
+   * - ss_cold, marks to the end
+     - 17
+     - 5.7
+     - 615.1
+     - 3,460
+   * - ss_cold, marks over the reads
+     - 17
+     - 5.6
+     - 615.1
+     - 2,737
+
+The figures do not move beyond the sampling of the wordline peak, and the run keeps 80% of its
+time points after wake. The operating point and the hold (about 830 points) are untouched, so the
+run as a whole gains less: the ``signoff sim`` calls took 710 and 500 CPU-s at ss_cold, each beside
+seven other simulations on the 8 cores.
