@@ -1485,5 +1485,7 @@ rising edge 1 in every read slot, and from the wake edge in the first one. Both 
 
 The figures do not move beyond the sampling of the wordline peak, and the run keeps 80% of its
 time points after wake. The operating point and the hold (about 830 points) are untouched, so the
-run as a whole gains less: the ``signoff sim`` calls took 710 and 500 CPU-s at ss_cold, each beside
-seven other simulations on the 8 cores.
+run as a whole gains less. The ``signoff sim`` calls at ss_cold took 829 and 520 CPU-s, each beside
+seven or more other simulations on the 8 cores, and each also started a copy at -40 C that was
+stopped early (after about 2 minutes in the first call and 20 s in the second), so the saving is
+not measured better than that.
