@@ -18,8 +18,10 @@ XPH2 A3B A4 PHB2 VDD VSS row_decoder_nand2
 XPH3 A3 A4 PHB3 VDD VSS row_decoder_nand2
 
 * enable, one inverter for all 16 rows
-XNE WLENB WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XPE WLENB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* nfet off in sleep, at 0.18 um
+XNE WLENB WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.18 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* pfet widened for the rows' larger enable gates
+XPE WLENB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * rows
 XROW0 PLB0 PHB0 WLENB WL0 VDD VSS row_decoder_row
@@ -40,17 +42,20 @@ XROW14 PLB2 PHB3 WLENB WL14 VDD VSS row_decoder_row
 XROW15 PLB3 PHB3 WLENB WL15 VDD VSS row_decoder_row
 
 .subckt row_decoder_inv A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* either device off in sleep, so an hvt pfet and an nfet at 0.18 um
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends
 
 .subckt row_decoder_nand2 A B Y VDD VSS
 
 * each output drives four row nors
-XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
-XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nfets at 0.18 um, off in sleep on three outputs of four
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.15 pd=2.58 ps=2.3
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.15 as=0.29 pd=2.3 ps=2.58
+* hvt pfets, both off in sleep on the selected output
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends
 
 .subckt row_decoder_row PLB PHB ENB WL VDD VSS
@@ -60,15 +65,19 @@ XN1 SEL PLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XN2 SEL PHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN3 SEL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* three pfets in series, widened to keep the rising edge near the nmos fall
-XP1 M1 PLB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3
-XP2 M2 PHB M1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.225 pd=3.3 ps=3.3
-XP3 SEL ENB M2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3 ps=3.58
+* three hvt pfets in series, off in sleep, widened to keep the rising edge near the nmos fall
+XP1 M1 PLB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.2 ad=0.3 as=0.58 pd=4.3 ps=4.58
+XP2 M2 PHB M1 VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.2 ad=0.3 as=0.3 pd=4.3 ps=4.3
+* enable pfet, the only one off in the last row addressed
+XP3 SEL ENB M2 VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.2 ad=0.87 as=0.45 pd=6.58 ps=6.3
 
 * wordline driver, fanout near 4 into 32 access gates and the wire
-XD1N SELB SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XD1P SELB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* nfet off in sleep, at 0.18 um
+XD1N SELB SEL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet widened for the larger pull-up gate
+XD1P SELB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XD2N WL SELB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2P WL SELB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pull-up off in sleep with the wordline low, hvt at 0.2 um
+XD2P WL SELB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 .ends
