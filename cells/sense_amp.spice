@@ -3,8 +3,10 @@
 
 * junction areas from the drawn column, written by layout/column.py --update
 
-* tail
-XT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.76 as=0.76 pd=5.52 ps=5.52
+* tail, 0.18 um long since TAIL sits near VDD in sleep; 3 fingers of 1.2 um keep the first stage's
+* speed. w is one finger's width and m counts the drawn fingers, because the kit's models are binned
+* by finger width and a single device of the whole width leaks several times more at the hot corners.
+XT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 m=3 ad=0.286 as=0.286 pd=2.07667 ps=2.07667
 
 * input pair at 4/0.3, whose gates load DL and DLB on every access; 8/0.3 cost 8 uW of average power
 XIL SL DL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=0.58 as=0.87 pd=4.58 ps=6.87
@@ -24,22 +26,27 @@ XRSR SR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.0861 pd=
 
 * inverters ahead of the output latch, so both sides of the amplifier see the same load whatever
 * state the output latch holds. A latch gate on OUTL and OUTR shifts the offset toward the last read.
+* Both pfets are off with VDD across them in sleep, so they are hvt at 0.18 um, widened for the edge
+* of the 0.84 um pfet_01v8 they replace.
 XOL1 OL OUTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.0861 pd=1.54 ps=0.83
-XOL2 OL OUTL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.294 as=0.1722 pd=2.38 ps=1.25
+XOL2 OL OUTL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 ad=0.4221 as=0.2394 pd=3.19 ps=1.64
 XOR1 OR OUTR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.0861 pd=1.54 ps=0.83
-XOR2 OR OUTR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.294 as=0.1722 pd=2.38 ps=1.25
+XOR2 OR OUTR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 ad=0.4221 as=0.2394 pd=3.19 ps=1.64
 
-* nor output latch, set by OL high, reset by OR high, holds Q between reads
+* nor output latch, set by OL high, reset by OR high, holds Q between reads. One of XLA4 and XLB4
+* is off with VDD across it in sleep, so all four pfets are hvt at 0.18 um and kept at 1.26 um, since
+* a wider stack loads OL, OR, LAT and LATB on the read.
 XLA1 LAT OR VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1312 as=0.1312 pd=1.05 ps=1.05
 XLA2 LAT LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1312 as=0.224 pd=1.05 ps=1.98
-XLA3 LA OR VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.2583 as=0.2583 pd=1.67 ps=1.67
-XLA4 LAT LATB LA VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.441 as=0.2583 pd=3.22 ps=1.67
+XLA3 LA OR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 ad=0.2394 as=0.2394 pd=1.64 ps=1.64
+XLA4 LAT LATB LA VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 ad=0.4221 as=0.2394 pd=3.19 ps=1.64
 XLB1 LATB OL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1312 as=0.1312 pd=1.05 ps=1.05
 XLB2 LATB LAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1312 as=0.224 pd=1.05 ps=1.98
-XLB3 LB OL VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.2583 as=0.2583 pd=1.67 ps=1.67
-XLB4 LATB LAT LB VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.441 as=0.2583 pd=3.22 ps=1.67
+XLB3 LB OL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 ad=0.2394 as=0.2394 pd=1.64 ps=1.64
+XLB4 LATB LAT LB VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 ad=0.4221 as=0.2394 pd=3.19 ps=1.64
 
-* q driver, sized for a kit gate and 20 um of route
+* q driver, sized for a kit gate and 20 um of route. The pfet is off with VDD across it in sleep
+* while Q is 0, so it is hvt at 0.18 um in 2 fingers of 1.25 um.
 XQN Q LATB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.35 as=0.35 pd=2.7 ps=2.7
-XQP Q LATB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.41 as=0.7 pd=2.82 ps=5.4
+XQP Q LATB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.25 l=0.18 m=2 ad=0.2375 as=0.41875 pd=1.63 ps=3.17
 .ends

@@ -13,7 +13,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "hvtp": (78, 44),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
@@ -55,7 +55,7 @@ def read_devices(path):
             params = dict(re.findall(r"(\w+)=([^\s]+)", line))
             devices[subckt][words[0]] = {
                 "model": model, "nodes": nodes,
-                "w": float(params["w"]), "l": float(params["l"])}
+                "w": float(params["w"]), "l": float(params["l"]), "m": int(params.get("m", 1))}
     return devices
 
 
@@ -296,13 +296,14 @@ TAP = 0.41
 
 
 class Gate:
-    def __init__(self, net, width, device=None, drain=None, source=None, length=None):
+    def __init__(self, net, width, device=None, drain=None, source=None, length=None, model=None):
         self.net = net
         self.width = snap(width)
         self.device = device
         self.drain = drain
         self.source = source
         self.length = length
+        self.model = model
 
     def side(self, net):
         return "d" if net == self.drain else "s"
@@ -332,6 +333,10 @@ class Row:
         lengths = {gate.length for island in islands for gate in island[1::2]} - {None}
         if lengths != {length}:
             raise ValueError(f"row {name} draws one gate length, the schematic has {lengths}")
+        models = {gate.model for island in islands for gate in island[1::2]} - {None}
+        if len(models) != 1:
+            raise ValueError(f"row {name} draws one device model, the schematic has {models}")
+        self.hvt = models == {"sky130_fd_pr__pfet_01v8_hvt"}
         assert nets == {net for level in top for net in level}, name
         assert gates == {net for level in bottom for net in level}, name
 
@@ -487,13 +492,16 @@ def check_spacing(shapes, layer, space):
 
 
 def fingers(device):
+    if device["m"] > 1:
+        return device["m"]
     return int(max(1, -(-device["w"] // FINGER_MAX)))
 
 
 def gate(block, sizes, name, count=1):
     device = sizes[block][name]
     drain, net, source = device["nodes"][:3]
-    return Gate(net, device["w"] / count, (block, name), drain, source, device["l"])
+    return Gate(net, device["w"] * device["m"] / count, (block, name), drain, source, device["l"],
+                device["model"])
 
 
 def stripe(block, sizes, name, outer, inner, count=None):
@@ -732,6 +740,14 @@ class Column:
             bottom = run[-1].y - 0.6
             self.canvas.box("nwell", x0, bottom, x1, top)
 
+            # hvtp covers the whole well, so that its edge stays far from every other pfet
+            kinds = {r.hvt for r in run}
+            if kinds == {True}:
+                self.canvas.box("hvtp", x0, bottom, x1, top)
+            elif len(kinds) > 1:
+                raise ValueError("a well holds both hvt and standard pfet rows: "
+                                 + " ".join(r.name for r in run))
+
         c = self.centre
         spines = {
             "BL": [self.lines["bl"][0]], "BLB": [self.lines["bl"][1]],
@@ -837,7 +853,9 @@ def drawn_junctions(sizes):
              for name, ((ad, pd), (as_, ps)) in bitcell.junctions(cell).items()}
     for key, sides in column.junctions().items():
         (ad, pd), (as_, ps) = sides["d"], sides["s"]
-        areas[key] = (ad, as_, pd, ps)
+        # ngspice multiplies the junctions of an instance by its m, so each finger takes its share
+        count = sizes[key[0]][key[1]]["m"]
+        areas[key] = (ad / count, as_ / count, pd / count, ps / count)
     return areas
 
 
