@@ -3,9 +3,9 @@
 
 * junction areas from the drawn column, written by layout/column.py --update
 
-* tail, 0.18 um long since TAIL sits near VDD in sleep; 3 fingers of 1.2 um keep the first stage's
-* speed. w is one finger's width and m counts the drawn fingers, because the kit's models are binned
-* by finger width and a single device of the whole width leaks several times more at the hot corners.
+* tail, 0.18 um long because TAIL sits near VDD in sleep. w is one finger's width and m the drawn
+* fingers, since the kit's models are binned by finger width: one device of the whole 3.6 um falls in
+* a wider bin that leaks about seven times as much at fs_hot.
 XT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 m=3 ad=0.286 as=0.286 pd=2.07667 ps=2.07667
 
 * input pair at 4/0.3, whose gates load DL and DLB on every access; 8/0.3 cost 8 uW of average power
@@ -26,12 +26,11 @@ XRSR SR SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.0861 pd=
 
 * inverters ahead of the output latch, so both sides of the amplifier see the same load whatever
 * state the output latch holds. A latch gate on OUTL and OUTR shifts the offset toward the last read.
-* Both pfets are off with VDD across them in sleep, so they are hvt at 0.18 um, widened for the edge
-* of the 0.84 um pfet_01v8 they replace.
+* Both pfets are off with VDD across them in sleep, so they are hvt at 0.18 um and 1.5 um wide.
 XOL1 OL OUTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.0861 pd=1.54 ps=0.83
-XOL2 OL OUTL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 ad=0.4221 as=0.2394 pd=3.19 ps=1.64
+XOL2 OL OUTL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.18 ad=0.5025 as=0.285 pd=3.67 ps=1.88
 XOR1 OR OUTR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.147 as=0.0861 pd=1.54 ps=0.83
-XOR2 OR OUTR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 ad=0.4221 as=0.2394 pd=3.19 ps=1.64
+XOR2 OR OUTR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.18 ad=0.5025 as=0.285 pd=3.67 ps=1.88
 
 * nor output latch, set by OL high, reset by OR high, holds Q between reads. One of XLA4 and XLB4
 * is off with VDD across it in sleep, so all four pfets are hvt at 0.18 um and kept at 1.26 um, since
@@ -46,7 +45,7 @@ XLB3 LB OL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 ad=0.2394 as=0.2394
 XLB4 LATB LAT LB VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 ad=0.4221 as=0.2394 pd=3.19 ps=1.64
 
 * q driver, sized for a kit gate and 20 um of route. The pfet is off with VDD across it in sleep
-* while Q is 0, so it is hvt at 0.18 um in 2 fingers of 1.25 um.
+* while Q is 0, so it is hvt at 0.18 um in 2 fingers of 1.4 um.
 XQN Q LATB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.35 as=0.35 pd=2.7 ps=2.7
-XQP Q LATB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.25 l=0.18 m=2 ad=0.2375 as=0.41875 pd=1.63 ps=3.17
+XQP Q LATB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.4 l=0.18 m=2 ad=0.266 as=0.469 pd=1.78 ps=3.47
 .ends

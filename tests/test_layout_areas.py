@@ -87,3 +87,27 @@ def test_garbled_netlist_fails(tmp_path):
                     "XNL Q QB VGND VSS sky130_fd_pr__nfet_01v8 l=0.15\n.ends\n")
     with pytest.raises(KeyError):
         column.read_devices(path)
+
+
+def test_fingers_follow_m():
+    # each finger takes its share, since ngspice multiplies an instance's junctions by m
+    sizes = column.schematic()
+    tail = sizes["sense_amp"]["XT"]
+    drawn = column.drawn_junctions(sizes)["sense_amp", "XT"]
+    tail["w"], tail["m"] = tail["w"] * tail["m"], 1
+    whole = column.drawn_junctions(sizes)["sense_amp", "XT"]
+    row = next(row for row in column.periphery(sizes) if row.name == "tail")
+    assert len(row.islands[0]) // 2 == 3
+    assert drawn == pytest.approx(tuple(value / 3 for value in whole), abs=1e-6)
+
+
+def test_row_refuses_two_models():
+    sizes = column.schematic()
+    sizes["sense_amp"]["XOR2"]["model"] = "sky130_fd_pr__pfet_01v8"
+    with pytest.raises(ValueError):
+        column.periphery(sizes)
+
+
+def test_hvt_rows_get_hvtp():
+    rows = column.periphery(column.schematic())
+    assert {row.name for row in rows if row.hvt} == {"buffer_p", "latch_out_p", "driver_p"}

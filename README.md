@@ -118,7 +118,7 @@ amplifier, precharge and mux legs at their present sizes.
 
 | Figure | Value |
 |---|---|
-| width x height | 6.02 x 62.87 um (column.area_um2 = 378.48 um2) |
+| width x height | 6.02 x 64.13 um (column.area_um2 = 386.06 um2) |
 | DRC, KLayout deck and Magic's full rules | no error |
 | LVS, Magic and Netgen | match |
 | planted faults (narrowed footer share, p-diffusion contact spacing) | both caught |
