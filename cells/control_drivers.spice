@@ -64,8 +64,8 @@ XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 * off in sleep, 0.18 um
 XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPA M A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3
-XPB Y B M VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=2.3 ps=4.58
+XPA M A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=2.3 ps=4.58
+XPB Y B M VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3
 .ends
 
 .subckt control_drivers_delay A Y VDD VSS
