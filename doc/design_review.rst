@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was read for faults, one kind of failure at a time: ordinary operation, limits and mode
-changes, and the budgets. A second reading of the plan added R13 to R15, and a reading of the first landed macro R16 to R24. Every finding below changed the plan or the circuit, and each is covered by a bench or a row
+changes, and the budgets. A second reading of the plan added R13 to R15, a reading of the first landed macro R16 to R24, and a reading of the macro that completed the specification R25, R31 and R32. Every finding below changed the plan or the circuit, and each is covered by a bench or a row
 of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part is not built.
 
 .. list-table::
@@ -217,3 +217,31 @@ of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part i
        the first widths, which cost 16 uW of average power with the drawn column. The offset sigma
        is 8.55 mV at tt.
      - sense_offset bench, sense_offset_after_0 and sense_offset_after_1 rows
+   * - R25
+     - blocking
+     - The macro in sleep, footer off, VGND settled. The periphery's pfet_01v8 at 0.15 um leaks
+       about a thousand times an nfet when off, so the core drew 19.7 nA at tt and 23.6 uA at
+       ff_hot against 0.072 nA and 28.5 nA for the array, and the footer saved 0.3% and 0.07% of
+       the macro's sleep current.
+     - Every PMOS of the periphery that is off in sleep is pfet_01v8_hvt at 0.18 to 0.25 um,
+       resized for its edge, and the NMOS that dominate then are at 0.18 um. The standby bench
+       splits the macro's sleep current by block at every corner, and the periphery now draws
+       less than the array at each of them.
+     - standby bench, periphery_over_array row, the timing rows on the new devices, the planted
+       wordline_pullup fault
+   * - R31
+     - note
+     - At fs_hot at most 43% of a gated cell's hold current flows through VGND. The rest is n+
+       junction current at VDD, so the 30% array cut needs more than any footer can reach there.
+     - The locked hold_leakage_cut row carries the three recorded design attempts as out of
+       reach, and stays printed as unmet with its best figure.
+     - hold_leakage_cut row (fs_hot in the pending list), leakage_terms bench
+   * - R32
+     - serious
+     - Retention at fs, 1.62 V, -40 C. A branch run of the settled hold's deck with ``noopiter``
+       started there from a false operating point and read 8 of 17 words, and no row ran that
+       crossing.
+     - The cells are set by ``.ic``, and the check of the run reads them in the initial
+       transient solution and refuses a transient operating point. The deck converges there by
+       gmin stepping and reads 17 of 17 words.
+     - hold_pattern_settled_fs_cold row beside hold_pattern_settled_cold_skewed

@@ -110,6 +110,38 @@ def leakage_plot(run, out):
     plt.close(figure)
 
 
+SLEEP_BLOCKS = [("array_pa", "array, footer off"), ("row_decoder_pa", "row decoder"),
+                ("control_drivers_pa", "control drivers"), ("amplifiers_pa", "sense amplifiers"),
+                ("write_drivers_pa", "write drivers"), ("precharge_mux_pa", "precharge and mux"),
+                ("controller_pa", "controller")]
+
+
+def sleep_plot(run, out):
+    currents = {name: [] for name, _ in SLEEP_BLOCKS}
+    for corner in CORNERS:
+        values = readings.read_values(os.path.join(run, "spec", "standby", corner, "post.log"), PlotError)
+        for name, _ in SLEEP_BLOCKS:
+            if name not in values:
+                raise PlotError(f"standby {corner}: no {name}")
+            currents[name].append(values[name])
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    place = np.arange(len(CORNERS))
+    width = 0.8 / len(SLEEP_BLOCKS)
+    for index, (name, label) in enumerate(SLEEP_BLOCKS):
+        axis.bar(place - 0.4 + (index + 0.5) * width, currents[name], width, label=label)
+    # a block below the floor, or drawing slightly less than nothing, has no bar
+    axis.set_yscale("log")
+    axis.set_ylim(bottom=0.01)
+    axis.set_xticks(place, CORNERS)
+    axis.set_ylabel("sleep current (pA)")
+    axis.set_title("macro in sleep by block, schematic", fontsize=9)
+    axis.legend(fontsize=6, ncol=2)
+    axis.grid(alpha=0.3, axis="y")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/signoff/karso", help="output folder of signoff run")
@@ -120,6 +152,7 @@ def main():
         read_plot(args.run, os.path.join(args.out, "read.png"))
         butterfly_plot(args.run, os.path.join(args.out, "butterfly.png"))
         leakage_plot(args.run, os.path.join(args.out, "leakage.png"))
+        sleep_plot(args.run, os.path.join(args.out, "sleep.png"))
     except PlotError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
