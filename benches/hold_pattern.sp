@@ -8,7 +8,9 @@ XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q
 
 * a charge tolerance of 1e-14 C or less, well under the 2 fC of a cell node: at 1e-13 C the time
 * step grew to 0.5 ns across the fall of a wordline and every written cell flipped after its write
-.option klu bypass=1 reltol=5e-3 vntol=1e-5 abstol=1e-11 chgtol=1e-14
+* reltol 2e-3: at 5e-3 the run at tt read five words of 32 as the word before, the data lines of
+* the read staying at the old value, where 2e-3 and 1e-3 read every word
+.option klu bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-11 chgtol=1e-14
 
 * only the measured nodes, so eight runs at once fit in memory
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
