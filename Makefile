@@ -104,7 +104,9 @@ test:
 
 checks: build
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; \
+		table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
+		if [ -f $$table ]; then echo "== rows of $$config as signoff tabled them"; cat $$table; fi; done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 signoff: build
