@@ -10,11 +10,10 @@ XK CLK RST_N CE WE SLEEP A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q
 * settles where the devices put it
 * the other pattern decks' tolerances and the stimulus's time-step marks after wake: with neither,
 * steps grew to 2.3 ns across the reads and a falling wordline rang by 0.1 V from point to point.
-* abstol stays at its default, because at 1e-11 A with this gmin the operating point at ss_cold
-* fell through gmin stepping onto a false solution with the periphery at mid-rail.
-* the operating point gets 500 direct Newton iterations: at this gmin the default 100 fail at
-* ss_cold, and the fallbacks there took 6 to 12 CPU-minutes or ended on a false solution
-.option klu bypass=1 reltol=2e-3 vntol=1e-5 chgtol=1e-14 gmin=1e-18 itl1=500
+* the run starts from the cells' set state without an operating point (uic in the stimulus): at
+* this gmin the operating point took 6 to 26 CPU-minutes of ngspice's fallbacks at ss_cold and at
+* -40 C, or ended on a false solution
+.option klu bypass=1 reltol=2e-3 vntol=1e-5 chgtol=1e-14 gmin=1e-18
 
 * only the measured nodes, so eight runs at once fit in memory
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)

@@ -230,6 +230,17 @@ def test_missing_cell_node_fails():
         pattern.check_start(sequence, pattern.read_start_text(text), 1.62)
 
 
+def test_run_from_initial_conditions_has_no_start_to_check():
+    log = "Note: Simulation executed from .control section\nOperating point simulation skipped by 'uic',\n"
+    assert pattern.read_start_text(log) is None
+
+
+def test_settled_stimulus_starts_from_its_initial_conditions():
+    first = pattern.stimulus(pattern.hold_pattern_settled()).splitlines()[1]
+    assert first.startswith(".tran ") and first.endswith(" uic")
+    assert not pattern.stimulus(pattern.hold_pattern()).splitlines()[1].endswith(" uic")
+
+
 def test_transient_fallback_and_missing_solution_fail():
     sequence = pattern.hold_pattern_settled()
     with pytest.raises(ValueError, match="fell back"):
