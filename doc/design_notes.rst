@@ -1413,8 +1413,9 @@ Start of the settled hold at fs, -40 C
 --------------------------------------
 
 The settled hold sets its cells by ``.ic`` in the stimulus, and ngspice holds them there while it
-solves the operating point. Its transient fallback does not, and a branch run with ``noopiter``
-that went through it read 8 of 17 words at fs, 1.62 V, -40 C. With the present deck (500 direct
+solves the operating point. A branch run with ``noopiter`` started from a false operating point at
+fs, 1.62 V, -40 C and read 8 of 17 words (Operating point and marks of the settled hold); its log
+was not kept, so which fallback it took is not known. With the present deck (500 direct
 iterations, then ngspice's own fallbacks) ``signoff sim ... hold_pattern_settled --corner fs_hot
 --at temp=-40`` on the design of the last CI run failed the direct iterations and dynamic gmin
 stepping, finished by true gmin stepping, and read 17 of 17 words with VGND at 621.8 mV at wake
@@ -1489,3 +1490,205 @@ run as a whole gains less. The ``signoff sim`` calls at ss_cold took 829 and 520
 seven or more other simulations on the 8 cores, and each also started a copy at -40 C that was
 stopped early (after about 2 minutes in the first call and 20 s in the second), so the saving is
 not measured better than that.
+
+Sleep current of the periphery
+------------------------------
+
+The first design held its periphery on pfet_01v8 at 0.15 um, which leaks about a thousand times an
+nfet of the same width when off. The standby bench, run by ``signoff sim`` on that design (commit
+a4b073a) and on the present one, schematic cells, puts the macro's sleep current by block as
+follows (pA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt, first
+     - tt, now
+     - ss_cold, first
+     - ss_cold, now
+     - ff_hot, first
+     - ff_hot, now
+   * - array, footer off
+     - 72.3
+     - 72.3
+     - 19.9
+     - 19.9
+     - 28,550
+     - 28,500
+   * - row decoder
+     - 8,957
+     - 19.3
+     - 9.26
+     - 4.19
+     - 10,830,000
+     - 3,006
+   * - control drivers
+     - 4,061
+     - 6.94
+     - 2.78
+     - 1.36
+     - 5,109,000
+     - 1,520
+   * - amplifiers, latches and Q drivers
+     - 8,297
+     - 21.3
+     - 8.16
+     - 3.18
+     - 5,817,000
+     - 5,851
+   * - write drivers
+     - 1.02
+     - 0.21
+     - 0.0002
+     - -0.0002
+     - 890
+     - 226
+   * - precharge and mux legs
+     - 8.87
+     - 0.20
+     - -0.004
+     - -0.007
+     - 5,856
+     - 1,059
+   * - controller
+     - 203
+     - 203
+     - 54.3
+     - 54.3
+     - 64,290
+     - 64,290
+   * - macro
+     - 21,600
+     - 323
+     - 94.4
+     - 82.9
+     - 21,860,000
+     - 104,500
+
+At sf_hot the macro fell from 678 nA to 53.2 nA and at fs_hot from 5.36 uA to 52.8 nA. The first
+design's figures agree with the split measured on it before the bench existed (row decoder 9.6 nA
+and control drivers 4.1 nA at tt) within 7%, and with its core current within 10% at tt, ff_hot,
+sf_hot and fs_hot and 3% at ss_cold. The amplifiers come out 26% higher at tt and 35% at ff_hot
+than the earlier split, and the controller at sf_hot half of it. The earlier split was taken with
+the whole macro held 10 s, and its blocks add up to more than its core at tt, so the bench's split
+is the one kept.
+
+Every PMOS that is off in sleep is now pfet_01v8_hvt, at 0.2 um in the drivers and row nors and
+0.25 um in the predecode gates, widened for the same edge, and the NMOS that are off are at 0.18 um
+where the kit's bins leak less there. The controller's kit cells already use hvt pfets, so the
+controller is now the largest block in sleep at every corner.
+
+The changes that failed on the way:
+
+* With the wordline pull-up at hvt 8/0.2 um its gate doubled, and the first driver stage, at
+  1.26 um, pulled SELB up so slowly that both devices of the wordline driver's output stage
+  conducted together for longer. The first stage's pfet was widened to 1.68 um.
+* pfet_01v8_hvt at 0.18 um in the 1 to 3 um widths falls in bins that leak more than at 0.2 um, so
+  those devices moved to 0.2 and 0.25 um.
+* The row nor's enable pfet at 0.25 um doubled the nor's rise, so it stays at 0.2 um.
+* The heavier decoder enable shortened the matched delay's least rise at ff_hot, so the chain's
+  channel went from 0.7 to 0.695 um, which holds it near 0.91 ns.
+* The write driver's enable nfet holds a data line at VDD in sleep, so the stacks moved to 0.18 um
+  and narrower, with the gated write at ss_cold still well inside 2 ns.
+* The sense amplifier's folded devices with nf stopped ngspice on the kit's models, so they are
+  drawn as fingers of one finger's width with m. A single wide device leaks about seven times as
+  much as the same width in 1 um fingers at fs_hot, because the kit's models are binned by finger
+  width, and the schematics of the amplifier, the latch and the footer share that are one wide
+  device differ from the drawn column there (pending list).
+* The nor2 of the precharge driver had the junction areas of its two series pfets on the wrong
+  terminals (the shared diffusion on the outer nodes). They were swapped back.
+
+Start of the standby bench
+--------------------------
+
+The standby bench first solved an operating point with the 512 cell nodes and the latches held by
+nodesets, as the hold leakage bench does. In this circuit each nodeset costs every Newton
+iteration a search of the whole matrix, so the operating point took 30 to 50 of the 60 to 75
+CPU-s of a run at tt, ff_hot, sf_hot and fs_hot. At ss_cold, at gmin 1e-18 S, the direct
+iterations, dynamic and true gmin stepping and source stepping all failed, and ngspice fell back to
+a transient operating point after 23 CPU-minutes on the present design and 27 on the first, with
+every cell at mid-rail. Without the cells' nodesets the operating point at ss_cold had not converged
+after 6 CPU-minutes. A gmin of 1e-12 S converged in 43 iterations, but at that gmin a junction
+carries about a picoampere, more than a whole block draws at ss_cold.
+
+The bench now starts the transient from initial conditions: the cells and the output latches at
+their set levels and every other node at 0 V. The blocks power up in reset within about 0.2 ns, the
+controller is clocked into sleep, and VGND rises with the footer off. The run lasts 10 s because
+VGND takes about 4 s to settle at ss_cold. At the end of the run VGND is within 0.5 mV of the hold
+leakage bench's operating point at every corner, the array's current agrees with it within 0.1% at
+tt and the hot corners and 1.3% at ss_cold, and the blocks' currents agree with the operating point
+start within 1% where both ran. A run takes about 30 CPU-s at every corner.
+
+In the power-up the wordlines reach about 0.56 V for less than 0.1 ns, which the bench's check of
+every cell at the end of the run covers; the wordline peak it prints is taken from 1 ns on. With
+the trapezoidal rule the supply currents rang by 100 uA from one time point to the next long after
+the clock edges, so the bench integrates with Gear. abstol 1e-15 A gave the same currents as 1e-16
+at ss_cold and 1e-17 at tt. ngspice's least time step is 1e-11 of the largest, and a largest step
+of 0.2 s stopped the run at the power-up, so the bench takes 50 ms.
+
+Tolerance of hold_pattern on the hvt periphery
+----------------------------------------------
+
+The first CI run on the hvt periphery (clean clone of 2718ad5) read 27 of 32 words in hold_pattern
+at tt, for the checkerboard and its inverse, and 32 at every other corner. Words 3, 17, 19, 25 and
+27 came back as the word read before them. A copy of the tt run that also wrote the controller's
+outputs, SAE, the data lines of bit 0 and its amplifier's nodes showed SAE firing on time in every
+slot, but in the read of word 3 DL0 stayed high and DLB0 fell, so the amplifier latched the old
+value. The same copy at reltol 1e-3 read word 3 correctly, and ``signoff sim ... hold_pattern
+--corner tt`` at reltol 2e-3 read 32 of 32 words for both patterns. The deck had run at 5e-3 since
+a study of its run time, when all corners read every word on the first periphery. It now runs at
+2e-3, as the settled hold does.
+
+Planted wordline pull-up
+------------------------
+
+The planted fault of the standby bench gives row 9 a copy of the row cell whose wordline pull-up is
+pfet_01v8 of 4/0.15 um. ``signoff sim signoff/karso.toml standby --corner tt`` on a copy of the
+project with the patch applied put the row decoder at 473 pA against 19.3 pA and
+periphery_over_array at 6.94 against at most 1. In the CI runs signoff does not run the faults of
+signoff/karso.toml (pending list), so this run is the fault's only record for now.
+
+Settled hold from its initial conditions
+----------------------------------------
+
+The settled hold sets its cells by ``.ic`` and held them there while ngspice solved the power-up
+operating point, which at gmin 1e-18 S needed gmin stepping at ss_cold and at -40 C. In the CI run
+of a clean clone of bf62512 its seven runs took 69.7 CPU-minutes, about 26 of them for the run at
+fs, -40 C. The stimulus now starts the transient from the initial conditions (``uic``): the cells
+at their set levels and every other node at 0 V, so the macro powers up in the first nanoseconds
+and no operating point is solved, so no false operating point can start it. A cell of the 17
+words read after the hold that the power-up disturbed would read wrong; the other 15 words, all on
+true ground, are not read in this run. The check of the run accepts a log that says the
+operating point was skipped by ``uic`` and still checks the initial solution of any other.
+
+Copies of four runs of that CI run with ``uic`` added, four ngspice runs at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Words of 17, operating point / uic
+     - VGND at wake, mV
+     - Unselected wordline, mV
+     - CPU-s with uic
+   * - tt
+     - 17 / 17
+     - 399.8 / 399.8
+     - 6.8 / 6.8
+     - 205
+   * - ss_cold
+     - 17 / 17
+     - 614.7 / 614.9
+     - 4.9 / 5.2
+     - 185
+   * - sf, -40 C
+     - 17 / 17
+     - 568.9 / 569.0
+     - 5.4 / 5.4
+     - 317
+   * - fs, -40 C
+     - 17 / 17
+     - 620.5 / 621.8
+     - 7.8 / 7.8
+     - 190

@@ -241,7 +241,8 @@ of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part i
      - Retention at fs, 1.62 V, -40 C. A branch run of the settled hold's deck with ``noopiter``
        started there from a false operating point and read 8 of 17 words, and no row ran that
        crossing.
-     - The cells are set by ``.ic``, and the check of the run reads them in the initial
-       transient solution and refuses a transient operating point. The deck converges there by
-       gmin stepping and reads 17 of 17 words.
+     - The cells are set by ``.ic`` and the run starts from them without an operating point, so
+       no false start can arise; a run that solves one has its cells checked in the initial
+       transient solution and a transient operating point refused. The settled hold reads 17 of
+       17 words there.
      - hold_pattern_settled_fs_cold row beside hold_pattern_settled_cold_skewed

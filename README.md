@@ -61,18 +61,20 @@ parameters from block runs at the same corner.
 |---|---|---|---|---|
 | words written and read back | 32 | 32 | 32 at every corner | rw_pattern |
 | words held 1 us with the clock stopped, woken and read, checkerboard and inverse | 32 | 32 | 32 at every corner | hold_pattern |
-| words read after a 10 s hold with VGND settled | 17 | 17 | 17 at every corner and at sf, -40 C | hold_pattern_settled |
-| read access, clock edge to Q | at most 6 ns | 3.47 ns | 4.07 ns (ss_cold), 4.0 ns stretch missed | read_path |
-| bitline split at SAE | at least 100 mV | 1788 mV | 1339 mV (fs_hot) | read_path |
-| gated over ungated access, cell-limited | at most 1.10 | 1.001 | 1.001 (fs_hot) | read_path |
-| gated over ungated bitline development, from the wordline's 50% point | at most 1.10 | 1.013 | 1.017 (fs_hot) | read_path |
-| write of a gated cell, wordline rise to cell written | at most 2 ns at ss_cold | 0.073 ns | 0.110 ns (ss_cold), 0.073 ns at sf, -40 C | write_path |
+| words read after a 10 s hold with VGND settled | 17 | 17 | 17 at every corner and at sf and fs, -40 C | hold_pattern_settled |
+| read access, clock edge to Q | at most 6 ns | 3.54 ns | 4.22 ns (ss_cold), 4.0 ns stretch missed | read_path |
+| bitline split at SAE | at least 100 mV | 1788 mV | 1270 mV (ss_cold) | read_path |
+| gated over ungated access, cell-limited | at most 1.10 | 1.000 | 1.001 (fs_hot) | read_path |
+| gated over ungated bitline development, from the wordline's 50% point | at most 1.10 | 1.012 | 1.017 (fs_hot) | read_path |
+| write of a gated cell, wordline rise to cell written | at most 2 ns at ss_cold | 0.071 ns | 0.110 ns (ss_cold), 0.074 ns at sf, -40 C | write_path |
 | array hold leakage cut | at least 30% | 47.1% | 1.98% (fs_hot), not met | hold_leakage |
 | read SNM, mean minus 3 sigma of 30 samples | at least 60 mV | 197 mV | 83 mV (sf_hot) | read_snm |
 | hold SNM at the hold VGND, mean minus 3 sigma of 30 samples | at least 100 mV | 520 mV | 278 mV (ss_cold) | hold_snm |
-| sense-amplifier offset, mean minus and plus 3 sigma of 30 samples | within 50 mV | -30.2 to 21.0 mV | -33.5 to 23.4 mV (fs_hot) | sense_offset |
-| average power, 50 MHz, alternating read and write | at most 250 uW | 234.7 uW (controller 81.9 uW) | | power |
-| model's read access against the critical path | at most 15% | 0.79% | | model |
+| sense-amplifier offset, mean minus and plus 3 sigma of 30 samples | within 50 mV | -33.3 to 31.5 mV | -35.4 to 33.7 mV (fs_hot) | sense_offset |
+| average power, 50 MHz, alternating read and write | at most 250 uW | 246.2 uW (controller 83.7 uW) | | power |
+| macro's sleep current, footer off, VGND settled | | 323 pA (array 72 pA) | 104.5 nA (ff_hot) | standby |
+| periphery's sleep current over the array's | at most 1 | 0.66 | 0.86 (fs_hot) | standby |
+| model's read access against the critical path | at most 15% | 0.81% | | model |
 | controller's bench: failures, unknown outputs after reset | 0 | 0, 0 | | logic_bench |
 | routed controller: setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.021 ns, 0.141 ns | | logic_flow |
 | routed controller: violations after detailed routing | 0 | 0 | | logic_flow |
@@ -80,6 +82,9 @@ parameters from block runs at the same corner.
 At tt the gated half leaks 0.031 pA a cell in hold against 0.534 pA with its footer bypassed, and
 VGND settles at 367 mV. The hold leakage cut is not met at fs_hot, where only 43% of a gated
 cell's current flows through VGND. The rest is junction current at VDD, which no footer reaches.
+In sleep the macro draws 323 pA at tt, of which the controller's kit cells take 203 pA, the array
+72 pA and the periphery 48 pA, so the footer's saving of 64 pA is 17% of what the macro would draw
+without it (standby bench).
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their figures.
 
 The controller and the real-number model are described in `doc/model.rst`, the model's command

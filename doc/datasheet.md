@@ -86,39 +86,39 @@ wordline has fallen to a tenth of VDD. All come from the CI run, the far column 
 
 | Figure (CI run, extracted column) | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| read access, edge 0 to Q at 90%, ns (at most 6) | 3.467 | 4.069 | 3.240 | 3.653 | 3.718 |
-| bitline split at SAE, mV (at least 100) | 1788 | 1431 | 1941 | 1550 | 1339 |
-| gated over ungated access, cell-limited (at most 1.10) | 1.0007 | 1.0006 | 1.0011 | 1.0010 | 1.0013 |
-| gated over ungated bitline development (at most 1.10) | 1.013 | 1.008 | 1.017 | 1.016 | 1.017 |
-| write of a gated cell, ns (at most 2 at ss_cold) | 0.073 | 0.110 | 0.059 | 0.078 | 0.121 |
-| WLEN margin, ns | 0.942 | 1.252 | 0.818 | 1.301 | 1.291 |
-| WDEN margin, ns | 0.888 | 1.237 | 0.775 | 1.232 | 1.169 |
-| precharge margin, ns | 0.697 | 0.954 | 0.605 | 1.005 | 0.916 |
-| least matched delay (WLEN), ns | 1.071 | 1.528 | 0.908 | 1.450 | 1.415 |
+| read access, edge 0 to Q at 90%, ns (at most 6) | 3.536 | 4.223 | 3.285 | 3.782 | 3.805 |
+| bitline split at SAE, mV (at least 100) | 1788 | 1270 | 1934 | 1522 | 1280 |
+| gated over ungated access, cell-limited (at most 1.10) | 1.0004 | 1.0009 | 1.0008 | 1.0010 | 1.0011 |
+| gated over ungated bitline development (at most 1.10) | 1.012 | 1.010 | 1.017 | 1.016 | 1.017 |
+| write of a gated cell, ns (at most 2 at ss_cold) | 0.071 | 0.110 | 0.059 | 0.079 | 0.129 |
+| WLEN margin, ns | 0.797 | 1.008 | 0.706 | 1.103 | 1.141 |
+| WDEN margin, ns | 0.818 | 1.123 | 0.709 | 1.145 | 1.080 |
+| precharge margin, ns | 0.624 | 0.848 | 0.548 | 0.921 | 0.825 |
+| least matched delay (WLEN), ns | 1.082 | 1.551 | 0.912 | 1.468 | 1.429 |
 
-At sf, 1.62 V and -40 C the write takes 0.073 ns. The highest wordline of an unselected row during
-the accesses of rw_pattern is 7.5 mV (fs_hot).
+At sf, 1.62 V and -40 C the write takes 0.074 ns. The highest wordline of an unselected row during
+the accesses of rw_pattern is 8.2 mV (sf_hot).
 
 The access splits into five parts in the real-number model, whose parameters come from block runs
-at each corner (`signoff sim signoff/karso.toml model --corner C` on the merged design). Decoder
+at each corner (`signoff sim signoff/karso.toml model --corner C` on the design of the CI run). Decoder
 runs from edge 0 to the far row's nor, wordline from there through the driver and the wire to the
 far cell, bitline from the far wordline to SAE at the far amplifier, sense from SAE to the output
 latch and output from the latch to Q at 90%. Because SAE is launched from falling edge 0, the
 bitline part is set by the clock and not by the cell current, which develops 100 mV in 17 to 45 ps
-(column bench of the CI run). The model's access agrees with the transistors' within 2% at every corner.
+(column bench of the CI run). The model's access agrees with the transistors' within 2.2% at every corner.
 
 | Part (model), ns | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| decoder | 1.658 | 2.471 | 1.377 | 2.129 | 2.118 |
-| wordline | 0.120 | 0.179 | 0.092 | 0.140 | 0.157 |
-| bitline, far wordline to SAE | 1.204 | 0.663 | 1.391 | 0.796 | 0.814 |
-| sense | 0.372 | 0.545 | 0.289 | 0.453 | 0.523 |
-| output | 0.086 | 0.131 | 0.066 | 0.104 | 0.095 |
-| access (model) | 3.440 | 3.989 | 3.215 | 3.622 | 3.706 |
-| access, critical path (transistors) | 3.467 | 4.069 | 3.240 | 3.653 | 3.718 |
-| access_error_pct (at most 15 at tt) | 0.79 | 1.95 | 0.76 | 0.85 | 0.32 |
+| decoder | 1.715 | 2.599 | 1.411 | 2.219 | 2.183 |
+| wordline | 0.153 | 0.246 | 0.118 | 0.193 | 0.203 |
+| bitline, far wordline to SAE | 1.148 | 0.533 | 1.354 | 0.712 | 0.734 |
+| sense | 0.390 | 0.591 | 0.301 | 0.494 | 0.552 |
+| output | 0.102 | 0.163 | 0.077 | 0.133 | 0.120 |
+| access (model) | 3.507 | 4.132 | 3.262 | 3.751 | 3.793 |
+| access, critical path (transistors) | 3.536 | 4.223 | 3.285 | 3.782 | 3.805 |
+| access_error_pct (at most 15 at tt) | 0.81 | 2.16 | 0.69 | 0.81 | 0.33 |
 
-In the CI run the model bench ran at tt alone and gave the same split and 0.79% (model_agreement).
+In the CI run the model bench ran at tt alone and gave the same split and 0.81% (model_agreement).
 
 ## Power
 
@@ -127,8 +127,8 @@ moving, tt, 1.8 V, 27 C, from the supply of the whole macro in the power bench o
 
 | Figure (CI run, power bench) | Value |
 |---|---|
-| average power (at most 250 uW) | 234.7 uW |
-| of which the controller | 81.9 uW |
+| average power (at most 250 uW) | 246.2 uW |
+| of which the controller | 83.7 uW |
 
 The plan cuts the controller's fast state first once power passes 225 uW. This has not been done,
 and the item stands in the pending list.
@@ -168,12 +168,41 @@ footer discharges VGND from its hold level to within 10 mV of the access lift in
 |---|---|---|---|---|---|
 | hold SNM at the hold VGND, mean minus 3 sigma of 30, mV (at least 100) | 520 | 278 | 547 | 392 | 602 |
 | settled hold, words read of 17 | 17 | 17 | 17 | 17 | 17 |
-| VGND at wake after the settled hold, mV | 399.7 | 615.1 | 308.2 | 309.1 | 55.9 |
+| VGND at wake after the settled hold, mV | 399.8 | 614.7 | 308.8 | 309.1 | 55.9 |
 | hold_pattern, words of 32, both checkerboards | 32 | 32 | 32 | 32 | 32 |
 | v_retain_v (model block run), V | 1.703 | 1.62 (VDD) | 1.98 (VDD) | 1.555 | 1.322 |
 
 At sf, 1.62 V and -40 C the hold SNM is 360 mV and the settled hold reads 17 words with VGND at
-569 mV. fs at -40 C has no row in CI (see below).
+569 mV at wake. At fs, 1.62 V and -40 C the settled hold reads 17 words with VGND at 621 mV.
+
+## Sleep current
+
+In sleep the footer is off, no access is made, and the clock is stopped high. The standby bench of
+the CI run holds the macro so, each block on its own supply, from the sleep entry through the pins
+until VGND has settled, and reads every block's current over the last 5 of 10 s. Cells are
+schematic, the controller is kit transistor cells, and the pin buffers are not the macro's.
+
+| Block (CI run, standby, schematic), pA | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| array, footer off | 72.3 | 19.9 | 28,500 | 33,550 | 9,241 |
+| row decoder | 19.3 | 4.19 | 3,006 | 2,695 | 2,528 |
+| control drivers | 6.94 | 1.36 | 1,520 | 1,609 | 1,141 |
+| amplifiers, output latches and Q drivers | 21.3 | 3.18 | 5,851 | 4,866 | 3,295 |
+| write drivers | 0.21 | 0.00 | 226 | 347 | 107 |
+| precharge and mux legs | 0.20 | -0.01 | 1,059 | 1,122 | 908 |
+| periphery | 47.9 | 8.72 | 11,660 | 10,640 | 7,979 |
+| controller | 203 | 54.3 | 64,290 | 9,010 | 35,540 |
+| macro | 323 | 82.9 | 104,500 | 53,200 | 52,760 |
+| periphery over array (at most 1) | 0.66 | 0.44 | 0.41 | 0.32 | 0.86 |
+| footer's saving | 64.5 | 18.5 | 16,730 | 20,790 | 187 |
+| footer's saving, share of the macro without the footer, % | 16.6 | 18.2 | 13.8 | 28.1 | 0.35 |
+| VGND, mV | 366.9 | 588.4 | 295.1 | 296.3 | 54.6 |
+
+The footer's saving is the ungated half's current less the gated half's, which is what the gated
+half would draw more with the footer bypassed. The precharge and mux legs at ss_cold draw slightly less
+than nothing. The data lines join them to the amplifiers and write drivers, so femtoamperes can pass
+from one block's supply into another's.
+The controller's kit cells are the largest block in sleep at every corner.
 
 ## Noise margins and offset
 
@@ -184,18 +213,18 @@ and bitlines, the split at SAE at which Q turns.
 | Figure (CI run, schematic) | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
 | read SNM, mean minus 3 sigma of 30, mV (at least 60) | 197 | 229 | 101 | 83 | 225 |
-| sense-amplifier offset after a 0, mean minus and plus 3 sigma, mV | -30.2 to 21.0 | -26.9 to 18.6 | -29.8 to 20.6 | -29.8 to 20.8 | -33.5 to 23.4 |
+| sense-amplifier offset after a 0, mean minus and plus 3 sigma, mV | -33.3 to 31.5 | -29.0 to 26.9 | -33.4 to 32.0 | -32.2 to 30.6 | -35.4 to 33.7 |
 
 The offset after a 1 lies within 0.1 mV of the offset after a 0 at every corner, and the least
-split at SAE (1339 mV at fs_hot) is far above it.
+split at SAE (1270 mV at ss_cold) is far above it.
 
 ## Area
 
 | Part | Size | Source |
 |---|---|---|
-| drawn column: 16 cells, footer share, precharge, mux leg, sense amplifier | 6.02 x 62.87 um, 378.48 um2 | layout, `signoff run signoff/column.toml` |
+| drawn column: 16 cells, footer share, precharge, mux leg, sense amplifier | 6.02 x 64.13 um, 386.06 um2 | layout, `signoff run signoff/column.toml` |
 | controller, routed on sky130hd | 45 x 45 um die, 35 cells | `make flow` |
-| macro, estimated | about 9,300 um2 | 16 column pitches of the drawn column (6,056 um2), a 20 um strip of decoder, wordline drivers, write drivers and control drivers along the 62.87 um height (1,257 um2), and the controller (2,025 um2) |
+| macro, estimated | about 9,500 um2 | 16 column pitches of the drawn column (6,177 um2), a 20 um strip of decoder, wordline drivers, write drivers and control drivers along the 64.13 um height (1,283 um2), and the controller (2,025 um2) |
 
 The column is wider than the bitcell (4.45 um) because of its supply trunks and the sense
 amplifier's latch row, so the estimate is an upper bound until the column is pitch-matched to the
@@ -206,9 +235,8 @@ array. The second column of each pair, the decoder and the drivers are not drawn
 | Item | Best figure | Limit | Status |
 |---|---|---|---|
 | array hold leakage cut at fs_hot | 1.98% | at least 30% | out of reach for a 6T cell behind an nfet footer in this PDK: 57% of a gated cell's hold current at fs_hot is junction current at VDD; three design attempts recorded in the design notes |
-| read access stretch | 4.069 ns at ss_cold | at most 4.0 ns | stretch row; needs SAE launched by a clock gate |
-| controller's fast state above 225 uW | 234.7 uW | action level of the plan | not cut yet |
-| retention at fs, 1.62 V, -40 C | hold SNM 239 mV in a crossing run; the settled-hold deck starts from a false operating point there | | no CI row |
+| read access stretch | 4.223 ns at ss_cold | at most 4.0 ns | stretch row; needs SAE launched by a clock gate |
+| controller's fast state above 225 uW | 246.2 uW | action level of the plan | not cut yet |
 
 The full list, with the project's own open items, is `signoff/pending`.
 
@@ -229,6 +257,11 @@ hold VGND.
 ![leakage](leakage.png)
 
 Hold leakage of each half against corner, hold_leakage in the CI run (schematic).
+
+![sleep](sleep.png)
+
+The macro's sleep current by block against corner, standby in the CI run (schematic). A block below
+0.01 pA, or drawing slightly less than nothing, has no bar.
 
 ![column](column.png)
 
