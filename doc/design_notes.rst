@@ -1692,3 +1692,77 @@ Copies of four runs of that CI run with ``uic`` added, four ngspice runs at once
      - 620.5 / 621.8
      - 7.8 / 7.8
      - 190
+
+In the CI run of a clean clone of ae02bbb the seven runs of the settled hold, all started this way,
+read 17 of 17 words and took 24.9 CPU-minutes together, against 69.7 in the run of bf62512; the run
+at fs, -40 C took 194 s from its deck to its last file, eight runs at once, with VGND at 621.8 mV at
+wake.
+
+CPU of the benches on the hvt periphery
+---------------------------------------
+
+``make test`` of the CI run of a clean clone of ae02bbb took 223.5 CPU-minutes and 30.5 minutes of
+wall time on 8 cores, against 261.5 and 46.3 in the run of bf62512 and 250 before the periphery
+moved to hvt pfets. It prints the CPU of each bench from the run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration and bench
+     - CPU-minutes
+     - Processes
+   * - karso hold_pattern
+     - 78.4
+     - 10
+   * - karso rw_pattern
+     - 35.9
+     - 5
+   * - karso hold_snm
+     - 30.1
+     - 180
+   * - karso hold_pattern_settled
+     - 24.9
+     - 7
+   * - karso sense_offset
+     - 16.5
+     - 150
+   * - karso read_path
+     - 5.7
+     - 5
+   * - karso write_path
+     - 5.6
+     - 6
+   * - karso faults (stopped early, pending list)
+     - 4.7
+     - 13
+   * - karso standby
+     - 3.2
+     - 5
+   * - karso power
+     - 2.3
+     - 1
+   * - karso model
+     - 2.3
+     - 7
+   * - karso read_snm
+     - 1.8
+     - 150
+   * - column faults
+     - 0.8
+     - 8
+   * - karso hold_leakage
+     - 0.7
+     - 5
+   * - column column_bitline
+     - 0.6
+     - 5
+   * - karso matched_delay, leakage_terms, column drc and cells
+     - 0.6 together
+     - 14
+
+The standby bench takes 3.2 CPU-minutes at its five corners, about 38 CPU-s a run, above the two
+CPU-minutes that it and its planted fault were to add to CI. Its 10 s transient from the initial
+conditions sets that cost (see its start above): the operating point that would shorten it failed
+at ss_cold. The planted wordline pull-up did not run in this CI run, so its cost is not measured
+there. hold_pattern, at reltol 2e-3 since the tolerance note above, took 78.4 CPU-minutes against
+69.8 at 5e-3 in the run of 2718ad5.

@@ -235,7 +235,7 @@ reset and reads it back, and an unknown Q on a read of a known word counts as a 
 Results
 -------
 
-The logic_bench run of the CI run of a clean clone of commit 56d89ca, with ``model/typical.params``
+The logic_bench run of the CI run of a clean clone of commit ae02bbb, with ``model/typical.params``
 from the model bench at tt, gave the figures below.
 
 .. list-table::
@@ -250,7 +250,7 @@ from the model bench at tt, gave the figures below.
    * - accesses made, reads compared, reads timed
      - 3849, 2357, 2210
    * - access, last read
-     - 3.44 ns
+     - 3.507 ns
    * - split at SAE, last read
      - 1800 mV
    * - hold VGND, balance and at wake
@@ -265,7 +265,8 @@ from the model bench at tt, gave the figures below.
 The planted slip ``tests/faults/sleep_every_edge.patch`` lets the sleep register take SLEEP at
 every falling edge. Applied to a copy of the project with the earlier provisional parameters, the bench counted 4151 failures (AWAKE
 moving at falling edge 0 and accesses with AWAKE low), and 0 without it. The fault check of the
-sign-off command caught it in the CI run named above. A second
+sign-off command caught it in the CI run of a clean clone of commit 56d89ca; in the CI run named
+above signoff did not run the faults of the macro's configuration (pending list). A second
 slip, SAE not gated off on writes (the sense register set by the access alone), was tried by hand
 and gave 2969 failures (SAE at falling edge 0 of a write and Q moving outside a read). The reset
 count was tried against a D_R register left out of the reset, which gave 376 unknown bits.

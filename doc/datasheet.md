@@ -168,7 +168,7 @@ footer discharges VGND from its hold level to within 10 mV of the access lift in
 |---|---|---|---|---|---|
 | hold SNM at the hold VGND, mean minus 3 sigma of 30, mV (at least 100) | 520 | 278 | 547 | 392 | 602 |
 | settled hold, words read of 17 | 17 | 17 | 17 | 17 | 17 |
-| VGND at wake after the settled hold, mV | 399.8 | 614.7 | 308.8 | 309.1 | 55.9 |
+| VGND at wake after the settled hold, mV | 399.8 | 614.9 | 308.8 | 309.1 | 55.9 |
 | hold_pattern, words of 32, both checkerboards | 32 | 32 | 32 | 32 | 32 |
 | v_retain_v (model block run), V | 1.703 | 1.62 (VDD) | 1.98 (VDD) | 1.555 | 1.322 |
 
@@ -273,11 +273,13 @@ The routed controller (`make flow_picture`).
 
 ## Sources of the figures
 
-"CI run" is `.ci/run` on a clean clone of commit 56d89ca with an empty HOME: `make test` ran
-pytest (207 passed) and `signoff run` on both configurations. signoff/column.toml ended SIGNOFF PASS
-(DRC, LVS, extraction, its rows and both planted faults). signoff/karso.toml ended SIGNOFF OPEN,
-with 33 of 34 rows met, the fs_hot leakage cut listed in `signoff/pending`, and both planted faults
-caught. The controller's bench (no failures, no unknown output after reset) and its routed timing
+"CI run" is `.ci/run` on a clean clone of commit ae02bbb with an empty HOME: `make test` ran
+pytest (239 passed) and `signoff run` on both configurations. signoff/column.toml ended SIGNOFF PASS
+(DRC, LVS, extraction, its rows and both planted faults). signoff/karso.toml ended SIGNOFF OPEN: its
+spec check simulated every bench and tabled every row, then stopped on the locked list of the fs_hot
+leakage cut's attempts, and so did not run the three planted faults (tool items in `signoff/pending`).
+Its table of rows, which `make test` prints, had every row met but the fs_hot leakage cut and the
+4.0 ns stretch of the read access, both listed in `signoff/pending`. The controller's bench (no failures, no unknown output after reset) and its routed timing
 (0.021 ns of setup and 0.141 ns of hold slack at the slow and fast corners with a 5% derate, no
 route violation) are part of that run. The model's split at every corner comes from
 `signoff sim signoff/karso.toml model --corner C` on the same design, which the CI run repeats at tt.
