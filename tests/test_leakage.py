@@ -1,9 +1,9 @@
 import os
 import shutil
-import subprocess
-import sys
 
 import pytest
+
+import benchrun
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "leakage.py")
@@ -53,17 +53,11 @@ def write_run(folder, low=10e-12, gated=4e-12, vgnd=0.5, gmin=1e-18,
     (folder / "run.log").write_text(log)
 
 
-def run_script(folder):
-    return subprocess.run([sys.executable, SCRIPT, "--folder", str(folder)], capture_output=True, text=True)
+def run_script(folder, *extra):
+    return benchrun.run_script(SCRIPT, folder, *extra)
 
 
-def printed(output):
-    values = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return values
+printed = benchrun.printed
 
 
 def test_known_cut(tmp_path):

@@ -5,6 +5,8 @@ import sys
 import numpy as np
 import pytest
 
+import benchrun
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "snm.py")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -36,18 +38,10 @@ def write_curve(path, curve, name):
 
 
 def run_script(folder, *extra):
-    return subprocess.run(
-        [sys.executable, SCRIPT, "--folder", str(folder), *extra],
-        capture_output=True, text=True,
-    )
+    return benchrun.run_script(SCRIPT, folder, *extra)
 
 
-def printed(output):
-    values = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return values
+printed = benchrun.printed
 
 
 # known squares

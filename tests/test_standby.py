@@ -5,6 +5,8 @@ import sys
 
 import pytest
 
+import benchrun
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "standby.py")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -60,17 +62,11 @@ def write_run(folder, currents=None, late=None, vgnd=0.4, start=None, end=None):
             handle.write(" ".join(f"{value:.7e}" for value in [time, *values.values()]) + "\n")
 
 
-def run_script(folder):
-    return subprocess.run([sys.executable, SCRIPT, "--folder", str(folder)], capture_output=True, text=True)
+def run_script(folder, *extra):
+    return benchrun.run_script(SCRIPT, folder, *extra)
 
 
-def printed(output):
-    values = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return values
+printed = benchrun.printed
 
 
 def test_known_split(tmp_path):
