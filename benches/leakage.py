@@ -1,7 +1,6 @@
 """Figures of the hold leakage testbench, from the files its deck writes."""
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -30,22 +29,7 @@ def read_values(path):
 
 def read_start(path):
     """First row of a wrdata file with vector names, as a dict, names in lower case."""
-    if not os.path.isfile(path):
-        raise LeakageError(f"{path}: missing")
-    with open(path) as handle:
-        names = handle.readline().split()
-        line = handle.readline()
-    try:
-        row = [float(field) for field in line.split()]
-    except ValueError:
-        raise LeakageError(f"{path}:2: garbled line: {line.strip()}")
-    if not names or len(row) != len(names) or not all(math.isfinite(v) for v in row):
-        raise LeakageError(f"{path}:2: garbled line: {line.strip()}")
-    values = {}
-    for name, value in zip(names, row):
-        match = re.fullmatch(r"v\((.*)\)", name.lower())
-        values[match.group(1) if match else name.lower()] = value
-    return values
+    return readings.read_named_rows(path, LeakageError)[0]
 
 
 def need(values, name, path):

@@ -6,7 +6,6 @@ block's current in pA.
 """
 
 import argparse
-import math
 import os
 import sys
 
@@ -38,32 +37,6 @@ BACKFLOW = 1e-3
 
 class StandbyError(Exception):
     pass
-
-
-def read_rows(path):
-    """First and last rows of a wrdata file with vector names, as dicts, names in lower case."""
-    if not os.path.isfile(path):
-        raise StandbyError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise StandbyError(f"{path}: fewer than two time points")
-    names = [name.lower() for name in lines[0].split()]
-    rows = []
-    for number in (1, len(lines) - 1):
-        try:
-            row = [float(field) for field in lines[number].split()]
-        except ValueError:
-            raise StandbyError(f"{path}:{number + 1}: garbled line")
-        if len(row) != len(names) or not all(math.isfinite(value) for value in row):
-            raise StandbyError(f"{path}:{number + 1}: garbled line")
-        values = {}
-        for name, value in zip(names, row):
-            if name.startswith("v(") and name.endswith(")"):
-                name = name[2:-1]
-            values[name] = value
-        rows.append(values)
-    return rows
 
 
 def need(values, name, path):
@@ -153,13 +126,11 @@ def main(argv=None):
         late = readings.read_values(path("standby_late.txt"), StandbyError)
         supply = need(whole, "supply", "standby_currents.txt")
         peak = need(whole, "wordline_peak", "standby_currents.txt")
-        first, last = read_rows(path("standby_states.txt"))
+        first, last = readings.read_named_rows(path("standby_states.txt"), StandbyError, last=True)
         vgnd = need(last, "vgnd", "standby_states.txt")
         problems = []
-        count = 0
         for row, when in ((first, "start"), (last, "end")):
-            cells, lost = leakage.check_cells(row, supply, need(row, "vgnd", "standby_states.txt"))
-            count = cells
+            count, lost = leakage.check_cells(row, supply, need(row, "vgnd", "standby_states.txt"))
             problems += [f"{when}: {problem}" for problem in lost]
         problems += check_state(last, supply, "end")
         if problems:
