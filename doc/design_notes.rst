@@ -414,158 +414,15 @@ schematic keep v(xk.xcore.xarray.xc15.xb15.q).
 Design attempts at the fs_hot cut
 ---------------------------------
 
-Three changes were tried on the drawn junction areas, each aimed at the fs_hot cut. Each line below
-is ``signoff sim signoff/karso.toml hold_leakage --corner C --samples 0`` at every corner, on the
-schematic, with the footer off. The cut is that of the array against the footer-bypassed array, and
-the leakage is that of the whole array of 256 cells with the footer off, n-well included, in pA.
-Where two designs meet the rows, the one with the lower absolute leakage is kept, because a cut
-must never come from a leakier ungated half.
-
-The starting point was the drawn cell with 0.35 um pull-ups and 0.84 um pull-downs, footer
-86.4/0.25 um. On the drawn areas VGND rose to 1.29 V at fs_hot and all 128 gated cells lost their
-data, so a diode-connected nfet_01v8 clamp (0.42/8 um in each of the 16 footer shares, the weakest
-that the sizing script could draw) was added. Any drawable clamp pins VGND in subthreshold, far
-below the hold SNM limit, so it costs cut at every corner.
-
-Attempt 1 swept the pull-up length on the drawn areas, with and without the clamp. Attempt 2
-narrowed the pull-down, and with it the storage-node diffusion, on the 0.5 um pull-up, with the
-read SNM as the bound. Attempt 3 swept the footer length again in finer steps (0.15, 0.2, 0.25,
-0.3 and 0.35 um and the longer ones) for the hot corners, and sized the footer width for the read
-current of the narrower cell. The footer stays at 0.25 um, the least leaky length for a 50 mV
-access lift, and narrows to 73.2 um (4.57 um a share), which raises VGND at the hot corners.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Design
-     - Cut tt
-     - Cut ss_cold
-     - Cut ff_hot
-     - Cut sf_hot
-     - Cut fs_hot
-     - Array tt
-     - Array ss_cold
-     - Array ff_hot
-     - Array sf_hot
-     - Array fs_hot
-   * - start: pull-up 0.35, pull-down 0.84, footer 86.4, clamp
-     - 38.2%
-     - 45.9%
-     - 33.0%
-     - 33.2%
-     - 6.2%
-     - 272
-     - 69.4
-     - 48,800
-     - 39,300
-     - 22,000
-   * - 1: pull-up 0.25, clamp
-     - 38.9%
-     - 46.5%
-     - 20.4%
-     - 32.7%
-     - 7.9%
-     - 499
-     - 132
-     - 127,600
-     - 41,900
-     - 184,900
-   * - 1: pull-up 0.5, clamp
-     - 35.0%
-     - 42.9%
-     - 34.0%
-     - 33.3%
-     - 2.5%
-     - 107
-     - 22.0
-     - 44,700
-     - 39,000
-     - 10,600
-   * - 1: pull-up 0.5, no clamp
-     - 47.1%
-     - 47.9%
-     - 39.0%
-     - 36.4%
-     - 2.6%
-     - 87.2
-     - 20.1
-     - 41,400
-     - 37,200
-     - 10,600
-   * - 1: pull-up 0.7, no clamp
-     - 48.0%
-     - 48.7%
-     - 39.0%
-     - 36.4%
-     - 2.4%
-     - 123
-     - 32.6
-     - 41,400
-     - 37,200
-     - 10,000
-   * - 2: pull-up 0.5, pull-down 0.64
-     - 46.9%
-     - 47.9%
-     - 36.8%
-     - 36.7%
-     - 1.8%
-     - 78.1
-     - 20.1
-     - 33,600
-     - 35,900
-     - 9,840
-   * - 2: pull-up 0.5, pull-down 0.55
-     - 46.6%
-     - 47.9%
-     - 35.3%
-     - 36.7%
-     - 1.5%
-     - 73.0
-     - 20.1
-     - 29,200
-     - 34,400
-     - 9,250
-   * - 2: pull-up 0.5, pull-down 0.5
-     - 47.0%
-     - 47.9%
-     - 36.2%
-     - 38.5%
-     - 1.8%
-     - 70.0
-     - 20.1
-     - 26,300
-     - 33,200
-     - 8,950
-   * - 3: as 2 with pull-down 0.55, footer 73.2 (kept)
-     - 47.1%
-     - 47.9%
-     - 37.0%
-     - 38.3%
-     - 2.0%
-     - 72.3
-     - 20.1
-     - 28,500
-     - 33,600
-     - 9,240
-
-The 0.25 um pull-up without a clamp lost every gated cell at ff_hot and fs_hot. With the clamp its
-fs_hot cut is the highest seen, 7.9%, but the ff_hot cut falls to 20.4% and the array leaks eight
-times more at fs_hot than with the 0.35 um pull-up. The 0.35 um pull-up with the clamp meets the other corners with a 6.2% cut at
-fs_hot, at 2.4 times the leakage of the kept design there and 3.8 times at tt. From 0.5 um up the
-off pull-up leaks less than the junctions at fs_hot, VGND stays near 40 mV there and the clamp is
-no longer needed, and without it VGND rises at every other corner. The 0.7 um pull-up leaks 6% less
-at fs_hot but 41% more at tt and 62% more at ss_cold than 0.5 um, so 0.5 um was kept. Each narrower
-pull-down lowers the leakage at every hot corner and lowers the fs_hot cut too, because it takes
-away pull-down channel current that a raised VGND could cut and leaves the bitline junctions. The
-0.5 um pull-down was run with the drawn footer of 73.2 um. It leaks 8% less than the kept
-design at ff_hot and 0 to 3% less at the other corners, but its read SNM at sf_hot is 61.2 mV
-against the limit of 60 mV (with the footer sized for its own read current, 69.7 um), which is
-well inside the error of a 3 sigma figure taken from 30 samples (about 11 mV), so 0.55 um, at
-82.5 mV, was kept. Apart from it, the kept design has the lowest array leakage of all at every
-corner, and its fs_hot cut is 2.0%.
-Every row but the last was run with the footer share's estimated junction areas, the last with
-those of the drawn footer, which are smaller. With the estimated areas the kept design gave 36.0% at
-ff_hot, 37.5% at sf_hot and 1.6% at fs_hot, and the same figures within 0.1 point elsewhere.
+Three changes were tried on the drawn junction areas, each aimed at the fs_hot cut, and each has
+its own record with its figures: "Hold leakage cut at fs_hot: pull-up length", "Hold leakage cut at
+fs_hot: pull-down width" and "Hold leakage cut at fs_hot: footer length and width". The starting
+point was the drawn cell with 0.35 um pull-ups and 0.84 um pull-downs, whose VGND rose to 1.29 V at
+fs_hot until a diode-connected clamp was added. No attempt lifted the fs_hot cut above 7.9%, and
+that one leaked eight times more. Where two designs met the other rows, the one with the lower
+array leakage was kept, because a cut must never come from a leakier ungated half. The kept design
+has 0.42/0.5 pull-ups, 0.55/0.15 pull-downs, a 73.2/0.25 um footer and no clamp, and its fs_hot
+cut is 2.0%.
 
 Hold window of the kept design
 ------------------------------
@@ -1646,8 +1503,9 @@ Planted wordline pull-up
 The planted fault of the standby bench gives row 9 a copy of the row cell whose wordline pull-up is
 pfet_01v8 of 4/0.15 um. ``signoff sim signoff/karso.toml standby --corner tt`` on a copy of the
 project with the patch applied put the row decoder at 473 pA against 19.3 pA and
-periphery_over_array at 6.94 against at most 1. In the CI runs signoff does not run the faults of
-signoff/karso.toml (pending list), so this run is the fault's only record for now.
+periphery_over_array at 6.94 against at most 1. ``signoff run signoff/karso.toml`` plants it at
+every corner, and a whole run of it on a2d87f4 with the mended locked limits caught it with
+periphery_over_array from 0.45 to 21.5 (ff_hot).
 
 Settled hold from its initial conditions
 ----------------------------------------

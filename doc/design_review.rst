@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was read for faults, one kind of failure at a time: ordinary operation, limits and mode
-changes, and the budgets. A second reading of the plan added R13 to R15, a reading of the first landed macro R16 to R24, and a reading of the macro that completed the specification R25, R31 and R32. Every finding below changed the plan or the circuit, and each is covered by a bench or a row
+changes, and the budgets. A second reading of the plan added R13 to R15, a reading of the first landed macro R16 to R24, and a reading of the macro that completed the specification R25, R31 and R32, and runs of the hold at 125 C with typical and slow transistors R34. Every finding below changed the plan or the circuit, and each is covered by a bench or a row
 of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part is not built.
 
 .. list-table::
@@ -246,3 +246,10 @@ of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part i
        transient solution and a transient operating point refused. The settled hold reads 17 of
        17 words there.
      - hold_pattern_settled_fs_cold row beside hold_pattern_settled_cold_skewed
+   * - R34
+     - blocking (main row)
+     - Hold at tt and ss, 125 C. Junction current that no footer reaches leaves the array cut at
+       3.9 to 16.9%.
+     - None found. Three recorded attempts (footer, junction areas, bitlines in sleep) missed, so
+       the row stays unmet with its best figure.
+     - hold_leakage_cut_range row (pending list)

@@ -68,6 +68,7 @@ parameters from block runs at the same corner.
 | gated over ungated bitline development, from the wordline's 50% point | at most 1.10 | 1.012 | 1.017 (fs_hot) | read_path |
 | write of a gated cell, wordline rise to cell written | at most 2 ns at ss_cold | 0.071 ns | 0.110 ns (ss_cold), 0.074 ns at sf, -40 C | write_path |
 | array hold leakage cut | at least 30% | 47.1% | 1.98% (fs_hot), not met | hold_leakage |
+| array hold leakage cut at 1.62 and 1.98 V, -40 and 125 C, tt, ss and ff | at least 30% | 12.98% (1.62 V, 125 C), not met | 3.87% (ss, 1.62 V, 125 C), not met | hold_leakage |
 | read SNM, mean minus 3 sigma of 30 samples | at least 60 mV | 197 mV | 83 mV (sf_hot) | read_snm |
 | hold SNM at the hold VGND, mean minus 3 sigma of 30 samples | at least 100 mV | 520 mV | 278 mV (ss_cold) | hold_snm |
 | sense-amplifier offset, mean minus and plus 3 sigma of 30 samples | within 50 mV | -33.3 to 31.5 mV | -35.4 to 33.7 mV (fs_hot) | sense_offset |
@@ -80,8 +81,11 @@ parameters from block runs at the same corner.
 | routed controller: violations after detailed routing | 0 | 0 | | logic_flow |
 
 At tt the gated half leaks 0.031 pA a cell in hold against 0.534 pA with its footer bypassed, and
-VGND settles at 367 mV. The hold leakage cut is not met at fs_hot, where only 43% of a gated
-cell's current flows through VGND. The rest is junction current at VDD, which no footer reaches.
+VGND settles at 367 mV. The hold leakage cut is not met at 125 C with typical, slow or fs
+transistors (12.98%, 3.87% and 1.98% at 1.62 V), and is met there with ff transistors and at
+sf_hot. At 125 C the n+ diffusions at VDD and the low node's p+ drain leak 26.6 pA a cell into the
+substrate, which no footer reaches, and at tt and ss most of what does flow through VGND leaves it
+through the diffusions on VGND, so the gated half can't be cut by the 60% that the row needs.
 In sleep the macro draws 323 pA at tt, of which the controller's kit cells take 203 pA, the array
 72 pA and the periphery 48 pA, so the footer's saving of 64 pA is 17% of what the macro would draw
 without it (standby bench).

@@ -151,8 +151,22 @@ reference, and the cut compares the array with the footer off to the array with 
 | ungated half (model), pA | 68.0 | 18.8 | 22,614 | 27,170 | 4,713 |
 | hold VGND (model), mV | 366.9 | 647.7 | 294.1 | 295.7 | 55.1 |
 
-The cut is not met at fs_hot, where only 43% of a gated cell's hold current flows through VGND.
-The rest is junction current from the nodes at VDD into the substrate, which no footer reaches.
+At the supply and temperature ends of the unskewed processes, hold_leakage gives the figures
+below (`signoff sim signoff/karso.toml hold_leakage --corner tt,ss_cold,ff_hot --at temp=-40,125
+--at vdd=1.62,1.98`, schematic, the same bench and design as the table above).
+
+| Cut of the array, % (at least 30), hold VGND in mV | 1.62 V, -40 C | 1.98 V, -40 C | 1.62 V, 125 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt | 47.25, 560.9 | 49.85, 910.1 | 12.98, 87.9 | 16.94, 121.0 |
+| ss | 47.87, 588.1 | 49.89, 925.6 | 3.87, 55.5 | 6.63, 80.5 |
+| ff | 46.41, 537.3 | 49.81, 873.6 | 33.80, 230.4 | 36.99, 295.1 |
+
+The cut is not met at 125 C with typical, slow or fs transistors. There the n+ diffusions at VDD
+(the high storage node and both bitline drains) and the low node's p+ drain leak 26.6 pA a cell
+into the substrate, which no footer reaches, and at tt and ss the diffusions on VGND carry more of
+what reaches VGND than the footer does. At fs_hot only 43% of a gated cell's hold current flows
+through VGND, and at ss, 1.62 V, 125 C 47%, against the 60% of the gated half that a 30% cut of the
+array needs.
 The model's leakage per half, from the balance of its block runs, follows the same figures within a
 few percent at tt and at the hot corners (the model bench runs named above; at ss_cold the model's single cell and footer put VGND at 648 mV against 588 mV for the whole array, where the gated half's current is tens of femtoamperes).
 
@@ -234,7 +248,8 @@ array. The second column of each pair, the decoder and the drivers are not drawn
 
 | Item | Best figure | Limit | Status |
 |---|---|---|---|
-| array hold leakage cut at fs_hot | 1.98% | at least 30% | out of reach for a 6T cell behind an nfet footer in this PDK: 57% of a gated cell's hold current at fs_hot is junction current at VDD; three design attempts recorded in the design notes |
+| array hold leakage cut at fs_hot | 1.98% | at least 30% | out of reach for a 6T cell behind an nfet footer in this PDK: 57% of a gated cell's hold current at fs_hot is junction current at VDD; three recorded design attempts (pull-up length, pull-down width, footer length and width) |
+| array hold leakage cut at 125 C, tt and ss | 12.98% (tt) and 3.87% (ss) at 1.62 V; 17.09% and 5.56% in the best attempt, not kept | at least 30% | not met: junction current at VDD and on VGND, which no footer reaches; three recorded design attempts (footer off current, junction areas, bitlines in sleep) |
 | read access stretch | 4.223 ns at ss_cold | at most 4.0 ns | stretch row; needs SAE launched by a clock gate |
 | controller's fast state above 225 uW | 246.2 uW | action level of the plan | not cut yet |
 
