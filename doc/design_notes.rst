@@ -1504,7 +1504,7 @@ The planted fault of the standby bench gives row 9 a copy of the row cell whose 
 pfet_01v8 of 4/0.15 um. ``signoff sim signoff/karso.toml standby --corner tt`` on a copy of the
 project with the patch applied put the row decoder at 473 pA against 19.3 pA and
 periphery_over_array at 6.94 against at most 1. ``signoff run signoff/karso.toml`` plants it at
-every corner, and a whole run of it on a2d87f4 with the mended locked limits caught it with
+every corner, and in the CI run of a clean clone of 752194d it was caught with
 periphery_over_array from 0.45 to 21.5 (ff_hot).
 
 Settled hold from its initial conditions

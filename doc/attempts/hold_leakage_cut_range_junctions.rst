@@ -2,8 +2,8 @@ Hold leakage cut at 125 C: junction areas
 =========================================
 
 The current that no footer reaches at 125 C is junction current, set by the areas and perimeters
-of the cell's diffusions. In the drawn cell the shared bitline contact sits 0.345 um from the
-access gate, because the cell's height of 1.115 um is set by the 0.5 um pull-up and its contacts.
+of the cell's diffusions. In the drawn cell the shared bitline contact is centred 0.345 um from
+the access gate, because the cell's height of 1.115 um is set by the 0.5 um pull-up and its contacts.
 The other diffusions are already near their least. The bitcell's junction areas were set to those of
 a cell drawn at the least spacings of the logic rules (contact 0.06 um from the gate, as the layout
 script draws it elsewhere):

@@ -50,7 +50,7 @@ answers in that first slot.
 ## Results
 
 The datasheet (`doc/datasheet.md`) gives every figure at every corner. The table below follows it
-and comes from `signoff run signoff/karso.toml` in the CI run of a clean clone of commit ae02bbb.
+and comes from `signoff run signoff/karso.toml` in the CI run of a clean clone of commit 752194d.
 The eight drawn columns of the array (and the far column of the path benches) are simulated from
 their extraction, capacitance only. Every other block is its hand-written netlist with estimated
 wire loads, and the controller is kit transistor cells. Leakage, SNM and offset benches hold

@@ -151,9 +151,8 @@ reference, and the cut compares the array with the footer off to the array with 
 | ungated half (model), pA | 68.0 | 18.8 | 22,614 | 27,170 | 4,713 |
 | hold VGND (model), mV | 366.9 | 647.7 | 294.1 | 295.7 | 55.1 |
 
-At the supply and temperature ends of the unskewed processes, hold_leakage gives the figures
-below (`signoff sim signoff/karso.toml hold_leakage --corner tt,ss_cold,ff_hot --at temp=-40,125
---at vdd=1.62,1.98`, schematic, the same bench and design as the table above).
+At the supply and temperature ends of the unskewed processes, hold_leakage in the CI run gives
+the figures below (schematic, the same bench as the table above).
 
 | Cut of the array, % (at least 30), hold VGND in mV | 1.62 V, -40 C | 1.98 V, -40 C | 1.62 V, 125 C | 1.98 V, 125 C |
 |---|---|---|---|---|
@@ -288,14 +287,13 @@ The routed controller (`make flow_picture`).
 
 ## Sources of the figures
 
-"CI run" is `.ci/run` on a clean clone of commit ae02bbb with an empty HOME: `make test` ran
+"CI run" is `.ci/run` on a clean clone of commit 752194d with an empty HOME: `make test` ran
 pytest (239 passed) and `signoff run` on both configurations. signoff/column.toml ended SIGNOFF PASS
-(DRC, LVS, extraction, its rows and both planted faults). signoff/karso.toml ended SIGNOFF OPEN: its
-spec check simulated every bench and tabled every row, then stopped on the locked list of the fs_hot
-leakage cut's attempts, and so did not run the three planted faults (tool items in `signoff/pending`).
-Its table of rows, which `make test` prints, had every row met but the fs_hot leakage cut and the
-4.0 ns stretch of the read access, both listed in `signoff/pending`. The controller's bench (no failures, no unknown output after reset) and its routed timing
+(DRC, LVS, extraction, its rows and both planted faults). signoff/karso.toml ended SIGNOFF OPEN, with
+every row met but the hold leakage cut (at fs_hot, and at 125 C with typical and slow transistors)
+and the 4.0 ns stretch of the read access, all listed in `signoff/pending`, and its three planted
+faults caught. The controller's bench (no failures, no unknown output after reset) and its routed timing
 (0.021 ns of setup and 0.141 ns of hold slack at the slow and fast corners with a 5% derate, no
 route violation) are part of that run. The model's split at every corner comes from
 `signoff sim signoff/karso.toml model --corner C` on the same design, which the CI run repeats at tt.
-The plots are drawn by `make plots` from the CI run's folders.
+The plots were drawn by `make plots` from the folders of the CI run of ae02bbb, on the same design.
