@@ -424,6 +424,19 @@ array leakage was kept, because a cut must never come from a leakier ungated hal
 has 0.42/0.5 pull-ups, 0.55/0.15 pull-downs, a 73.2/0.25 um footer and no clamp, and its fs_hot
 cut is 2.0%.
 
+Hold leakage cut at 125 C
+-------------------------
+
+Runs of hold_leakage at the supply and temperature ends of tt, ss and ff (schematic, the CI run of
+752194d) missed the 30% cut at 125 C with typical and slow transistors: 12.98% and 3.87% at 1.62 V.
+The cause is the one of the fs_hot cut. At 125 C the diffusions at VDD leak 26.6 pA a cell into
+the substrate, and the diffusions on VGND carry more of what reaches VGND than the footer does
+(leakage_terms at tt and ss, 125 C, schematic). Three attempts, each with its own record, found no
+fix: "Hold leakage cut at 125 C: footer off current", "Hold leakage cut at 125 C: junction areas"
+and "Hold leakage cut at 125 C: bitlines in sleep". The best, the least junction areas of the logic
+rules with a footer too weak to carry a read, gave 17.09% and 5.56%, so none was kept and the row
+stays unmet.
+
 Hold window of the kept design
 ------------------------------
 

@@ -83,9 +83,8 @@ parameters from block runs at the same corner.
 At tt the gated half leaks 0.031 pA a cell in hold against 0.534 pA with its footer bypassed, and
 VGND settles at 367 mV. The hold leakage cut is not met at 125 C with typical, slow or fs
 transistors (12.98%, 3.87% and 1.98% at 1.62 V), and is met there with ff transistors and at
-sf_hot. At 125 C the n+ diffusions at VDD and the low node's p+ drain leak 26.6 pA a cell into the
-substrate, which no footer reaches, and at tt and ss most of what does flow through VGND leaves it
-through the diffusions on VGND, so the gated half can't be cut by the 60% that the row needs.
+sf_hot. At 125 C most of a cell's hold current is junction current that no footer reaches; the
+datasheet gives the split and the pending list the three attempts.
 In sleep the macro draws 323 pA at tt, of which the controller's kit cells take 203 pA, the array
 72 pA and the periphery 48 pA, so the footer's saving of 64 pA is 17% of what the macro would draw
 without it (standby bench).

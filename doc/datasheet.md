@@ -163,9 +163,10 @@ the figures below (schematic, the same bench as the table above).
 The cut is not met at 125 C with typical, slow or fs transistors. There the n+ diffusions at VDD
 (the high storage node and both bitline drains) and the low node's p+ drain leak 26.6 pA a cell
 into the substrate, which no footer reaches, and at tt and ss the diffusions on VGND carry more of
-what reaches VGND than the footer does. At fs_hot only 43% of a gated cell's hold current flows
-through VGND, and at ss, 1.62 V, 125 C 47%, against the 60% of the gated half that a 30% cut of the
-array needs.
+what reaches VGND than the footer does (leakage_terms, schematic, by `signoff sim signoff/karso.toml
+leakage_terms --corner tt,ss_cold --at temp=125 --at vdd=1.62,1.98` on the design of the CI run).
+At fs_hot only 43% of a gated cell's hold current flows through VGND, and at ss, 1.62 V, 125 C 47%
+(the same bench), against the 60% of the gated half that a 30% cut of the array needs.
 The model's leakage per half, from the balance of its block runs, follows the same figures within a
 few percent at tt and at the hot corners (the model bench runs named above; at ss_cold the model's single cell and footer put VGND at 648 mV against 588 mV for the whole array, where the gated half's current is tens of femtoamperes).
 
