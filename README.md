@@ -62,7 +62,7 @@ parameters from block runs at the same corner.
 | words written and read back | 32 | 32 | 32 at every corner | rw_pattern |
 | words held 1 us with the clock stopped, woken and read, checkerboard and inverse | 32 | 32 | 32 at every corner | hold_pattern |
 | words read after a 10 s hold with VGND settled | 17 | 17 | 17 at every corner and at sf and fs, -40 C | hold_pattern_settled |
-| read access, clock edge to Q | at most 6 ns | 3.54 ns | 4.22 ns (ss_cold), 4.0 ns stretch missed | read_path |
+| read access, clock edge to Q, on a read that makes Q rise | at most 6 ns | 3.54 ns | 4.22 ns (ss_cold), 4.0 ns stretch missed; a read that makes Q fall is slower | read_path |
 | bitline split at SAE | at least 100 mV | 1788 mV | 1270 mV (ss_cold) | read_path |
 | gated over ungated access, cell-limited | at most 1.10 | 1.000 | 1.001 (fs_hot) | read_path |
 | gated over ungated bitline development, from the wordline's 50% point | at most 1.10 | 1.012 | 1.017 (fs_hot) | read_path |

@@ -76,7 +76,7 @@ wake. AWAKE drives the footer's gates.
 ## Read and write timing
 
 Read access runs from the 50% point of rising edge 0 to Q at 90% of its swing, on a read that
-changes Q, through the far column of the critical-path bench (read_path). The split is taken at
+makes Q rise, through the far column of the critical-path bench (read_path). The split is taken at
 the 50% point of SAE. The cell-limited ratio compares edge 0 to a 100 mV split plus SAE to Q, and
 the bitline ratio the wordline's 50% point at the far cell to a 100 mV split, gated row over
 ungated row. The write runs from the wordline's 50% point to the crossing of the gated cell's
@@ -96,6 +96,8 @@ wordline has fallen to a tenth of VDD. All come from the CI run, the far column 
 | precharge margin, ns | 0.624 | 0.848 | 0.548 | 0.921 | 0.825 |
 | least matched delay (WLEN), ns | 1.082 | 1.551 | 0.912 | 1.468 | 1.429 |
 
+A read that makes Q fall is slower, and this table does not give it.
+
 At sf, 1.62 V and -40 C the write takes 0.074 ns. The highest wordline of an unselected row during
 the accesses of rw_pattern is 8.2 mV (sf_hot).
 
@@ -105,7 +107,7 @@ runs from edge 0 to the far row's nor, wordline from there through the driver an
 far cell, bitline from the far wordline to SAE at the far amplifier, sense from SAE to the output
 latch and output from the latch to Q at 90%. Because SAE is launched from falling edge 0, the
 bitline part is set by the clock and not by the cell current, which develops 100 mV in 17 to 45 ps
-(column bench of the CI run). The model's access agrees with the transistors' within 2.2% at every corner.
+(column bench of the CI run). The model's access agrees within 2.2% at every corner with the transistors' read that makes Q rise, and is shorter than a read that makes Q fall.
 
 | Part (model), ns | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -250,7 +252,7 @@ array. The second column of each pair, the decoder and the drivers are not drawn
 |---|---|---|---|
 | array hold leakage cut at fs_hot | 1.98% | at least 30% | out of reach for a 6T cell behind an nfet footer in this PDK: 57% of a gated cell's hold current at fs_hot is junction current at VDD; three recorded design attempts (pull-up length, pull-down width, footer length and width) |
 | array hold leakage cut at 125 C, tt and ss | 12.98% (tt) and 3.87% (ss) at 1.62 V; 17.09% and 5.56% in the best attempt, not kept | at least 30% | not met: junction current at VDD and on VGND, which no footer reaches; three recorded design attempts (footer off current, junction areas, bitlines in sleep) |
-| read access stretch | 4.223 ns at ss_cold | at most 4.0 ns | stretch row; needs SAE launched by a clock gate |
+| read access stretch | 4.223 ns at ss_cold on a read that makes Q rise; a read that makes Q fall is slower | at most 4.0 ns | stretch row; needs SAE launched by a clock gate |
 | controller's fast state above 225 uW | 246.2 uW | action level of the plan | not cut yet |
 
 The full list, with the project's own open items, is `signoff/pending`.
