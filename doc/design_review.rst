@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was read for faults, one kind of failure at a time: ordinary operation, limits and mode
-changes, and the budgets. A second reading of the plan added R13 to R15, a reading of the first landed macro R16 to R24, and a reading of the macro that completed the specification R25, R31 and R32, and runs of the hold at 125 C with typical and slow transistors R34, and a reading of the access figures R35. Every finding below changed the plan, the circuit or the documents, and each is covered by a bench or a row
+changes, and the budgets. A second reading of the plan added R13 to R15, a reading of the first landed macro R16 to R24, and a reading of the macro that completed the specification R25, R31 and R32, runs of the hold at 125 C with typical and slow transistors R34, and a reading of the access figures R35. Every finding below changed the plan, the circuit or the documents, and each is covered by a bench or a row
 of ``signoff/karso.toml``, or by an item of ``signoff/pending`` while its part is not built.
 
 .. list-table::
