@@ -104,6 +104,8 @@ test:
 
 checks: build
 	$(PYTHON) -m pytest -q tests
+	@echo "== implant enclosure of the drawn column, which signoff's DRC does not report"
+	$(PYTHON_EXE) layout/implants.py build/layout/column.gds
 	@status=0; for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; \
 		table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
 		if [ -f $$table ]; then echo "== rows of $$config as signoff tabled them"; cat $$table; fi; done; \

@@ -28,6 +28,7 @@ POLY_LICON_PDIFF = 0.235
 NWELL_NDIFF = 0.34
 NWELL_PDIFF = 0.18
 GRID = 0.005
+IMPLANT_DIFF = 0.125
 
 
 def snap(value):
@@ -232,11 +233,13 @@ class Bitcell:
     def draw_shared(self, canvas):
         w, h = self.width, self.height
         x_well = self.x_p - NWELL_PDIFF
-        # wells and implants reach over the diffusion that runs past the cell edges
+        # wells and implants reach over the diffusion that runs 0.145 past the cell edges, the
+        # implants by 0.125 more (nsd.5a, psd.5a) because a tap row may lie beyond
+        edge = 0.145 + IMPLANT_DIFF
         canvas.box("nwell", x_well, -0.2, w - x_well, h + 0.2)
-        canvas.box("psdm", x_well, -0.2, w - x_well, h + 0.2)
-        canvas.box("nsdm", 0, -0.2, x_well, h + 0.2)
-        canvas.box("nsdm", w - x_well, -0.2, w, h + 0.2)
+        canvas.box("psdm", x_well, -edge, w - x_well, h + edge)
+        canvas.box("nsdm", 0, -edge, x_well, h + edge)
+        canvas.box("nsdm", w - x_well, -edge, w, h + edge)
         pad_x = self.x_p + self.w_pu + POLY_LICON_PDIFF + 0.085
         canvas.box("npc", pad_x - 0.185, 0, w - pad_x + 0.185, h)
         canvas.box("met2", w / 2 - 0.13, 0, w / 2 + 0.13, h)

@@ -128,6 +128,7 @@ amplifier, precharge and mux legs at their present sizes.
 |---|---|
 | width x height | 6.02 x 64.13 um (column.area_um2 = 386.06 um2) |
 | DRC, KLayout deck and Magic's full rules | no error |
+| implant enclosure of diffusion and tap (nsd.5a, psd.5a), which signoff's DRC did not report, by `layout/implants.py` in `make test` | no error |
 | LVS, Magic and Netgen | match |
 | planted faults (narrowed footer share, p-diffusion contact spacing) | both caught |
 
@@ -183,7 +184,7 @@ temperature and process ranges that the corners leave out, and writes its logs t
 | Yosys with read_slang | synthesis of the controller |
 | Icarus Verilog 13 | the real-number model and the controller's testbench |
 | OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME` | the controller's place and route on sky130hd |
-| KLayout (klayout.db in `$PYTHON_EXE`) | the column's layout script and picture, and DRC |
+| KLayout (klayout.db in `$PYTHON_EXE`) | the column's layout script, picture and implant check, and DRC |
 | Magic and Netgen | DRC, LVS and extraction of the column, run by signoff |
 | SKY130 PDK at `$PDK_ROOT` | device models and sky130_fd_sc_hd cells |
 | Python 3 with numpy, pytest and matplotlib | stimulus, measurement scripts, footer sizing, tests and plots |
@@ -193,7 +194,7 @@ temperature and process ranges that the corners leave out, and writes its logs t
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE (junction areas written from the drawing) |
-| `layout/` | the klayout.db script of the column and the script of its picture |
+| `layout/` | the klayout.db scripts of the column, of its picture and of its implant check |
 | `rtl/` | the controller and its synthesis script |
 | `model/` | the real-number SystemVerilog model of the macro and its typical parameters (written by `make params`) |
 | `flow/` | the controller's OpenROAD flow script, its configuration, SDC and timing scripts |
