@@ -375,11 +375,10 @@ Cell edges of the array
 Diffusion runs 0.145 um past a bitcell's edge so that mirrored rows share their contacts, but
 the cell's implants first stopped at its edge. At the two ends of each half the shared contacts
 then sat on diffusion with no implant, and Magic reported an nFET abutting p-diffusion and
-contacts narrower than 0.17 um. The n-well now reaches 0.2 um past the cell's edges. Implants
-that reached as far enclosed the diffusion by only 0.055 um where a tap row lies beyond, less
-than the 0.125 um of nsd.5a and psd.5a; signoff's DRC (the kit's KLayout deck and Magic's
-full rules) did not report it. The implants now reach 0.27 um, and ``layout/implants.py`` checks that
-enclosure on the drawn column in ``make test``.
+contacts narrower than 0.17 um. The n-well now reaches 0.2 um past the cell's edges and the
+implants 0.27 um, which encloses the diffusion by the 0.125 um of nsd.5a and psd.5a where a tap
+row lies beyond. signoff's DRC does not report those two rules, so ``layout/implants.py``
+checks them on the drawn column in ``make test``.
 In the tap rows the implants of the taps came within 0.38 um of the cells' implants of the same
 kind (nsdm.1, psdm.1), and the taps were narrowed to keep that distance.
 
