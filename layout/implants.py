@@ -4,13 +4,14 @@ import sys
 
 import klayout.db as db
 
+from column import LAYERS
+
 ENCLOSURE = 0.125
-RULES = (("nsd.5a", "nsdm", (93, 44)), ("psd.5a", "psdm", (94, 20)))
-DIFF, TAP = (65, 20), (65, 44)
+RULES = (("nsd.5a", "nsdm"), ("psd.5a", "psdm"))
 
 
 # signoff's DRC does not report these two rules. butting edges get no exception, as the
-# column draws none
+# column draws none. the layer map comes from the layout script, the rule value does not
 def errors(path):
     """{rule: [(x, y), ...]} where an implant encloses a diffusion or tap that it touches by less
     than 0.125 um, corners measured straight"""
@@ -26,10 +27,10 @@ def errors(path):
         shapes.merge()
         return shapes
 
-    active = (region(DIFF) + region(TAP)).merged()
+    active = (region(LAYERS["diff"]) + region(LAYERS["tap"])).merged()
     found = {}
-    for rule, _, layer in RULES:
-        implant = region(layer)
+    for rule, name in RULES:
+        implant = region(LAYERS[name])
         inside = active.interacting(implant) & implant
         pairs = implant.enclosing_check(inside, round(ENCLOSURE / layout.dbu), False,
                                         db.Metrics.Euclidian)
@@ -52,7 +53,7 @@ def main():
     except (RuntimeError, ValueError) as error:
         print(f"implants: {path} cannot be read: {error}")
         return 1
-    names = {rule: name for rule, name, _ in RULES}
+    names = dict(RULES)
     for rule, places in found.items():
         text = f"implants: {rule}: {len(places)} of 'min. enclosure of diffusion or tap by " \
                f"{names[rule]}: {ENCLOSURE} um'"

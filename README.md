@@ -128,7 +128,7 @@ amplifier, precharge and mux legs at their present sizes.
 |---|---|
 | width x height | 6.02 x 64.13 um (column.area_um2 = 386.06 um2) |
 | DRC, KLayout deck and Magic's full rules | no error |
-| implant enclosure of diffusion and tap (nsd.5a, psd.5a), which signoff's DRC did not report, by `layout/implants.py` in `make test` | no error |
+| implant enclosure of diffusion and tap (nsd.5a, psd.5a) on the drawn column, which signoff's DRC does not report, by `layout/implants.py` in the CI run of a clean clone of 0875890 | no error |
 | LVS, Magic and Netgen | match |
 | planted faults (narrowed footer share, p-diffusion contact spacing) | both caught |
 
